@@ -1,0 +1,1 @@
+"""clear-hold: a differential bootstrapped track-and-hold macro on SKY130."""

@@ -1,0 +1,119 @@
+"""The production offset-trim procedure of clear-hold, as a tester runs it.
+
+The tester shorts both inputs to the common mode, reads the differential held
+output (the part's output offset, mV) at a trim code, and searches the
+sign-magnitude code of the trim DAC:
+
+    signed code s = -15 .. +15;  pins t4 = (s < 0), t3..t0 = |s| in binary
+    s = 0 (pins 00000 or 10000) adds no current: the untrimmed state
+
+The offset is monotonic in s, with a slope whose sign the procedure does not
+assume (the part may be wired with its inputs reversed):
+
+ 1. read s = 0 (the untrimmed offset) and both ends s = -15, +15;
+    no sign change between the ends: the offset is beyond the DAC's range and
+    is reported as such, never as trimmed;
+ 2. bisect the bracket [-15, 15] on the sign of the reading until its ends are
+    adjacent codes;
+ 3. read c-1, c, c+1 around the better end c and keep the smallest |offset|;
+    a tie goes to the code of smaller magnitude (less DAC current), then to
+    the lower code;
+ 4. the trim step is the largest change of the offset for one code step next
+    to the chosen code.
+
+A reading that is not a finite number stops the procedure with TrimError and
+no code is chosen. A reading at a code already read is taken again only when
+the part is asked again (`fresh=True` for the final neighbours).
+"""
+import math
+from dataclasses import dataclass, field
+
+FULL_SCALE = 15
+
+
+class TrimError(RuntimeError):
+    """The procedure cannot choose a code."""
+
+
+def pins(s):
+    """Trim pins (t4, t3, t2, t1, t0) of signed code s."""
+    if not -FULL_SCALE <= s <= FULL_SCALE or int(s) != s:
+        raise ValueError(f"signed code {s} outside -{FULL_SCALE}..{FULL_SCALE}")
+    s = int(s)
+    mag = abs(s)
+    return (1 if s < 0 else 0, (mag >> 3) & 1, (mag >> 2) & 1, (mag >> 1) & 1, mag & 1)
+
+
+def code_word(s):
+    """The 5-bit code as a tester writes it: t4 t3 t2 t1 t0."""
+    return "".join(str(b) for b in pins(s))
+
+
+@dataclass
+class TrimResult:
+    code: int                 # chosen signed code
+    offset_mv: float          # offset read at the chosen code
+    untrimmed_mv: float       # offset read at code 0
+    step_mv: float            # largest one-step change next to the chosen code
+    trimmed: bool             # False: the offset is beyond the DAC's range
+    readings: dict = field(default_factory=dict)   # signed code -> last reading
+    reads: int = 0            # how many readings the part was asked for
+
+    @property
+    def status(self):
+        return "trimmed" if self.trimmed else "out_of_range"
+
+
+def _sign(v):
+    return (v > 0) - (v < 0)
+
+
+def trim(read, full_scale=FULL_SCALE):
+    """Run the procedure; read(s) returns the offset (mV) at signed code s."""
+    readings = {}
+    count = [0]
+
+    def take(s):
+        value = read(s)
+        count[0] += 1
+        try:
+            v = float(value)
+        except (TypeError, ValueError):
+            raise TrimError(f"garbled reading at code {s:+d}: {value!r}; no code chosen")
+        if not math.isfinite(v):
+            raise TrimError(f"garbled reading at code {s:+d}: {value!r}; no code chosen")
+        readings[s] = v
+        return v
+
+    def get(s):
+        return readings[s] if s in readings else take(s)
+
+    untrimmed = take(0)
+    lo, hi = -full_scale, full_scale
+    f_lo, f_hi = take(lo), take(hi)
+    if f_lo == f_hi:
+        raise TrimError("the trim code does not move the offset; no code chosen")
+    if _sign(f_lo) == _sign(f_hi) and _sign(f_lo) != 0:
+        code = lo if abs(f_lo) <= abs(f_hi) else hi
+        step = abs(get(code + (1 if code == lo else -1)) - readings[code])
+        return TrimResult(code, readings[code], untrimmed, step, False,
+                          dict(readings), count[0])
+    # bisection on the sign of the reading; 0 is inside the bracket
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        f_mid = get(mid)
+        if f_mid == 0:
+            lo = hi = mid
+            break
+        if _sign(f_mid) == _sign(f_lo):
+            lo, f_lo = mid, f_mid
+        else:
+            hi, f_hi = mid, f_mid
+    c = lo if abs(readings[lo]) <= abs(readings[hi]) else hi
+    around = [s for s in (c - 1, c, c + 1) if -full_scale <= s <= full_scale]
+    for s in around:
+        take(s)
+    best = min(around, key=lambda s: (abs(readings[s]), abs(s), s))
+    neighbours = [s for s in (best - 1, best + 1) if -full_scale <= s <= full_scale]
+    step = max(abs(get(s) - readings[best]) for s in neighbours)
+    return TrimResult(best, readings[best], untrimmed, step, True, dict(readings), count[0])
