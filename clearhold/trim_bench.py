@@ -1,0 +1,139 @@
+"""The trim bench: the production trim procedure run on the whole macro.
+
+signoff runs this command once for each corner and mismatch sample. It writes a
+deck of the whole macro with both inputs shorted to the common mode (vdd/2
+through 50 ohm each) and drives ONE interactive ngspice session as a tester
+drives a part (design review R7): one transient that it stops at the end of a
+hold phase, reads (the differential held output = the output offset), re-codes
+(alters the trim pins' DC sources) and resumes. The procedure is
+clearhold.trim. With the chosen code, two short transients at -40 C and 125 C
+give the residual offset at the temperature extremes.
+
+Printed figures (the specification's trim.* rows):
+    offset_mv      offset at the chosen code (27 C)
+    step_mv        largest one-step change next to the chosen code
+    untrimmed_mv   offset at code 0
+    offset_cold_mv offset at -40 C with the chosen code
+    offset_hot_mv  offset at 125 C with the chosen code
+    code, trimmed (1 = within range), reads, periods (simulated clock periods)
+Exits non-zero when a simulation fails or a reading is garbled.
+"""
+import os
+import sys
+
+from clearhold.ngsession import Session, SessionError
+from clearhold.trim import TrimError, pins, trim
+
+TCLK = 200e-9          # 5 MS/s
+T_READ = 190.5e-9      # read point in a period: 90 ns after the hold edge
+NWARM = 5              # periods before the first reading (start-up from the op)
+PER_CODE = 2           # periods from a code change to its reading
+NTEMP = 5              # periods of each temperature transient
+MAX_PERIODS = 40       # budget a sample (design review R7)
+
+DECK = """* trim bench: the whole macro with its inputs shorted to the common mode
+.include {header}
+.include {netlist}
+.include {root}/top/wireloads.spice
+.include {root}/top/clear_hold.spice
+Vdd vdd 0 {{vdd}}
+Iref vdd iref 10u
+Vclk clk 0 pulse(0 {{vdd}} 0 1n 1n 99n 200n)
+Ecm cm 0 vdd 0 0.5
+Rsp cm vinp 50
+Rsn cm vinn 50
+Vt4 t4 0 dc 0
+Vt3 t3 0 dc 0
+Vt2 t2 0 dc 0
+Vt1 t1 0 dc 0
+Vt0 t0 0 dc 0
+XDUT vinp vinn outp outn clk iref t4 t3 t2 t1 t0 vdd 0 clear_hold
+CLP outp 0 2p
+CLN outn 0 2p
+.tran 0.2n {tstop} 0 0.5n
+.end
+"""
+
+
+class Part:
+    """The macro in one ngspice session, read as a tester reads it."""
+
+    def __init__(self, session, vdd):
+        self.s = session
+        self.vdd = vdd
+        self.period = NWARM - PER_CODE     # the next read is PER_CODE periods on
+        self.code = None
+        self.started = False
+
+    def set_code(self, code):
+        for name, bit in zip(("vt4", "vt3", "vt2", "vt1", "vt0"), pins(code)):
+            self.s.cmd(f"alter {name} dc={bit * self.vdd:.4f}")
+        self.code = code
+
+    def read(self, code):
+        if code != self.code:
+            self.set_code(code)
+        self.period += PER_CODE
+        if self.period + 1 > MAX_PERIODS - 2 * NTEMP:
+            raise TrimError(f"the search needs more than {MAX_PERIODS} periods")
+        self.s.run_to(self.period * TCLK + T_READ, first=not self.started)
+        self.started = True
+        return 1e3 * (self.s.last("v(outp)") - self.s.last("v(outn)"))
+
+    def read_at_temp(self, temp):
+        """A short transient at another temperature with the present code."""
+        self.s.cmd(f"option temp={temp}")
+        self.s.cmd(f"tran 0.2n {NTEMP * TCLK:.6e} 0 0.5n")
+        t = (NTEMP - 1) * TCLK + T_READ
+        self.s.cmd(f"meas tran hvp find v(outp) at={t:.6e}")
+        self.s.cmd(f"meas tran hvn find v(outn) at={t:.6e}")
+        return 1e3 * (self.s.value("hvp") - self.s.value("hvn"))
+
+
+def main():
+    need = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [n for n in need if not os.environ.get(n)]
+    if missing:
+        print("trim bench: missing environment " + " ".join(missing), file=sys.stderr)
+        return 2
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    run = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    deck = os.path.join(run, "trim.sp")
+    with open(deck, "w") as f:
+        f.write(DECK.format(header=os.environ["SIGNOFF_HEADER"],
+                            netlist=os.environ["SIGNOFF_NETLIST"], root=root,
+                            tstop=f"{MAX_PERIODS * TCLK:.6e}"))
+    session = Session(deck, cwd=run, log=os.path.join(run, "trim.ngspice.log"))
+    try:
+        session.cmd("save v(outp) v(outn)")
+        part = Part(session, vdd)
+        result = trim(part.read)
+        periods = part.period + 1
+        part.set_code(result.code)
+        cold = part.read_at_temp(-40)
+        hot = part.read_at_temp(125)
+        session.cmd(f"option temp={temp}")
+        periods += 2 * NTEMP
+    except (SessionError, TrimError) as err:
+        print(f"trim bench: error: {err}", file=sys.stderr)
+        return 1
+    finally:
+        session.close()
+    for s in sorted(result.readings):
+        print(f"reading {s:+3d} {result.readings[s]:+.4f} mV")
+    print(f"offset_mv = {result.offset_mv:.5g}")
+    print(f"step_mv = {result.step_mv:.5g}")
+    print(f"untrimmed_mv = {result.untrimmed_mv:.5g}")
+    print(f"offset_cold_mv = {cold:.5g}")
+    print(f"offset_hot_mv = {hot:.5g}")
+    print(f"code = {result.code}")
+    print(f"trimmed = {1 if result.trimmed else 0}")
+    print(f"reads = {result.reads}")
+    print(f"periods = {periods}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
