@@ -2,12 +2,17 @@
 #   make          everything that CI needs before signoff (GP sizing, generated cells)
 #   make test     the project's own tests (pytest on tests/cases)
 #   make signoff  signoff run on every configuration in signoff/
+#   make check    the README's test command: test, then signoff (what CI runs)
+#   make setup    the Python packages that the project imports
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gp cells test signoff sfdr clean
+.PHONY: all setup gp cells test check signoff sfdr clean
 
 all: gp cells
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # OTA sizing by geometric programming: device sweeps, fits, solve, report.
 gp:
@@ -24,9 +29,12 @@ test: all
 sfdr: all
 	signoff sim signoff/clear-hold.toml sfdr --corner tt
 
+# Every configuration in signoff/, whole; the last line of each is its verdict.
 signoff: all
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+check: test signoff
 
 clean:
 	rm -rf build
