@@ -17,12 +17,13 @@ else
   ac dec 40 10k 10g
   let v1 = v(xdut.xcore.ctrlo)
   let i1 = i(v.xdut.xcore.vtpc)
+  set pv = $curplot
   alter @v.xdut.xcore.vtpc[acmag] = 0
   alter iinc acmag=1
   ac dec 40 10k 10g
   let v2 = v(xdut.xcore.ctrlo)
   let i2 = i(v.xdut.xcore.vtpc)
-  let tl = -1/(1 - 1/(2*(ac1.i1*v2 - ac1.v1*i2) - ac1.v1 - i2))
+  let tl = -1/(1 - 1/(2*({$pv}.i1*v2 - {$pv}.v1*i2) - {$pv}.v1 - i2))
   let tmag = mag(tl)
   let tph = 180/pi*cph(tl)
   let t0 = tmag[0]

@@ -20,6 +20,7 @@ else
   ac dec 40 10k 10g
   let v1 = v(xdut.xcore.xop)
   let i1 = i(v.xdut.xcore.vtpp)
+  set pv = $curplot
   alter @v.xdut.xcore.vtpp[acmag] = 0
   alter @v.xdut.xcore.vtpn[acmag] = 0
   alter iinp acmag=1
@@ -28,7 +29,7 @@ else
   ac dec 40 10k 10g
   let v2 = v(xdut.xcore.xop)
   let i2 = i(v.xdut.xcore.vtpp)
-  let tl = -1/(1 - 1/(2*(ac1.i1*v2 - ac1.v1*i2) - ac1.v1 - i2))
+  let tl = -1/(1 - 1/(2*({$pv}.i1*v2 - {$pv}.v1*i2) - {$pv}.v1 - i2))
   let tmag = mag(tl)
   let tph = 180/pi*cph(tl)
   let t0 = tmag[0]

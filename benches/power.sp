@@ -23,9 +23,9 @@ CLN outn 0 2p
 .control
 set num_threads=1
 save i(vdd)
-* 6 periods of start-up, then 4 whole periods averaged
-tran 0.2n 2u 0 0.5n
-meas tran idd avg i(vdd) from=1.2u to=2u
+* 10 periods of start-up, then 4 whole periods averaged
+tran 0.2n 2.8u 0 0.5n
+meas tran idd avg i(vdd) from=2u to=2.8u
 let idd_ua = -1e6 * idd
 let power_mw = 1e3 * vsup * (-idd + 10e-6)
 echo "idd_ua = $&idd_ua"

@@ -10,7 +10,7 @@
 * the CMFB and the boost capacitors reach their steady state.
 .include top/wireloads.spice
 .include top/clear_hold.spice
-.param fs=5e6 tclk=200n fin={31/64*fs} ampl=0.3 nwarm=6
+.param fs=5e6 tclk=200n fin={31/64*fs} ampl=0.3 nwarm=10
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vclk clk 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
@@ -30,7 +30,7 @@ CLN outn 0 2p
 .control
 set num_threads=1
 save v(outp) v(outn)
-let nwarm = 6
+let nwarm = 10
 let npts = 64
 let tstop = (nwarm + npts) * 200e-9
 tran 0.2n $&tstop 0 0.5n

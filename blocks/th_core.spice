@@ -42,7 +42,7 @@ VTPP xp xop 0
 VTPN xn xon 0
 VTPC ctrl ctrlo 0
 * OTA: x_p drives the inverting input inn, x_n the non-inverting input inp.
-XOTA xon xop outp outn foldp foldn ctrlo vbp vbpc vbnc vbn vdd vss ota
+XOTA xon xop outp outn foldp foldn ctrlo vbcm vbp vbpc vbnc vbn vdd vss ota
 * CMFB: holds the output common mode at vcmo through ctrl (gate of the OTA loads).
 XCMFB outp outn ctrl vcmo vbcm p1 p1b p2 p2b vdd vss cmfb
 * wiring estimate of the x nets (top plates to the OTA gates, ~60 um of metal2

@@ -20,8 +20,14 @@ class SessionError(RuntimeError):
 class Session:
     def __init__(self, deck, cwd=None, log=None):
         self.log = open(log, "w") if log else None
+        # under signoff, ngspice's start-up file (SPICE_USERINIT_DIR) sets the
+        # kit's compatibility mode and one thread; elsewhere no start-up file
+        # is read and the session sets one thread itself
+        args = ["ngspice", "-p"]
+        if not os.environ.get("SPICE_USERINIT_DIR"):
+            args.append("-n")
         self.proc = subprocess.Popen(
-            ["ngspice", "-p", "-n", os.path.basename(deck)],
+            args + [os.path.basename(deck)],
             cwd=cwd or os.path.dirname(os.path.abspath(deck)),
             stdin=subprocess.PIPE, stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT, text=True, bufsize=1)

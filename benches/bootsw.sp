@@ -1,0 +1,217 @@
+bootsw unit bench: Ron versus vin, worst device stress, hold-phase pedestal and leakage
+* Plain deck for signoff; bootsw is not a listed cell (it is part of th_core's
+* schematic), so the deck includes its file; {vdd} is set per corner.
+* ph: off 0-100 ns (boost capacitor charges), on 100-200 ns, off 200-400 ns.
+* Sizes as used in th_core: input switches wsw = 12, flip switches wsw = 12,
+* output reset wsw = 6, CMFB switches wsw = 1.
+* Ron: vout held 10 mV below vin by a source; Ron = 10 mV / I at 190 ns.
+* Stress: gate-source, gate-drain, drain-source of every device of three
+* instances (a tracking input switch, a switch that closes onto a full-scale
+* step and then holds, a flip switch that closes onto a 0.3 V step), maximum over the whole transient.
+* Pedestal: a 1.2 V input sampled on 1 pF, held level minus input 2 ns after
+* ph falls. Leakage: droop of that 1 pF from 210 to 390 ns while the input
+* sits at 0.6 V (worst: 0.6 V across the off switch).
+.include blocks/bootsw.spice
+.param wsw_in=12 wsw_fl=12 wsw_rs=6 wsw_cm=1
+
+Vdd vdd 0 {vdd}
+Vph ph 0 PWL(0 0 100n 0 100.2n {vdd} 200n {vdd} 200.2n 0)
+Vphb phb 0 PWL(0 {vdd} 100n {vdd} 100.2n 0 200n 0 200.2n {vdd})
+
+* Ron of the input switch, vin 0.6 ... 1.2 V
+.param dv=0.01
+Vi1 i1 0 0.6
+Vo1 o1 0 {0.6-dv}
+X1 i1 o1 ph phb vdd 0 bootsw wsw={wsw_in}
+Vi2 i2 0 0.7
+Vo2 o2 0 {0.7-dv}
+X2 i2 o2 ph phb vdd 0 bootsw wsw={wsw_in}
+Vi3 i3 0 0.8
+Vo3 o3 0 {0.8-dv}
+X3 i3 o3 ph phb vdd 0 bootsw wsw={wsw_in}
+Vi4 i4 0 0.9
+Vo4 o4 0 {0.9-dv}
+X4 i4 o4 ph phb vdd 0 bootsw wsw={wsw_in}
+Vi5 i5 0 1.0
+Vo5 o5 0 {1.0-dv}
+X5 i5 o5 ph phb vdd 0 bootsw wsw={wsw_in}
+Vi6 i6 0 1.1
+Vo6 o6 0 {1.1-dv}
+X6 i6 o6 ph phb vdd 0 bootsw wsw={wsw_in}
+Vi7 i7 0 1.2
+Vo7 o7 0 {1.2-dv}
+X7 i7 o7 ph phb vdd 0 bootsw wsw={wsw_in}
+* Ron of the flip switch at 0.6 and 1.2 V, of the reset and CMFB switches at 0.9 V
+Vfa fa 0 0.6
+Vfao fao 0 {0.6-dv}
+XFA fa fao ph phb vdd 0 bootsw wsw={wsw_fl}
+Vfb fb 0 1.2
+Vfbo fbo 0 {1.2-dv}
+XFB fb fbo ph phb vdd 0 bootsw wsw={wsw_fl}
+Vra ra 0 0.9
+Vrao rao 0 {0.9-dv}
+XRA ra rao ph phb vdd 0 bootsw wsw={wsw_rs}
+Vca ca 0 0.9
+Vcao cao 0 {0.9-dv}
+XCA ca cao ph phb vdd 0 bootsw wsw={wsw_cm}
+
+* stress instances
+* xs: input switch tracking a 2.5 MHz sine, 0.6-1.2 V, through 50 ohm, onto 1 pF
+Vs sg 0 SIN(0.9 0.3 2.5meg 0 0 0)
+Rs sg s_in 50
+XS s_in s_out ph phb vdd 0 bootsw wsw={wsw_in}
+Cs s_out 0 1p
+* xq: samples 1.2 V onto 1 pF, then its input drops to 0.6 V
+Vq q_in 0 PWL(0 1.2 205n 1.2 206n 0.6)
+XQ q_in q_out ph phb vdd 0 bootsw wsw={wsw_in}
+Cq q_out 0 1p
+* the previous held level: a full-scale step, 0.6 -> 1.2 V
+.ic v(q_out)=0.6
+* xf: flip switch, driven side at 1.2 V, closing onto a 2 pF load at vcmo (0.9 V)
+Vf f_in 0 1.2
+XF f_in f_out ph phb vdd 0 bootsw wsw={wsw_fl}
+Cf f_out 0 2p
+Rf f_out fl 100k
+Vfl fl 0 0.9
+
+Bmsw st_msw 0 V=max(max(max(max(abs(v(xs.g)-v(s_out)),abs(v(xs.g)-v(s_in))),abs(v(s_in)-v(s_out))),
++ max(max(abs(v(xq.g)-v(q_out)),abs(v(xq.g)-v(q_in))),abs(v(q_in)-v(q_out)))),
++ max(max(abs(v(xf.g)-v(f_out)),abs(v(xf.g)-v(f_in))),abs(v(f_in)-v(f_out))))
+Bmch st_mch 0 V=max(max(max(max(abs(v(xs.g)-v(vdd)),abs(v(xs.g)-v(xs.t))),abs(v(xs.t)-v(vdd))),
++ max(max(abs(v(xq.g)-v(vdd)),abs(v(xq.g)-v(xq.t))),abs(v(xq.t)-v(vdd)))),
++ max(max(abs(v(xf.g)-v(vdd)),abs(v(xf.g)-v(xf.t))),abs(v(xf.t)-v(vdd))))
+Bmbd st_mbd 0 V=max(max(max(max(abs(v(phb)-0),abs(v(phb)-v(xs.bt))),abs(v(xs.bt)-0)),
++ max(max(abs(v(phb)-0),abs(v(phb)-v(xq.bt))),abs(v(xq.bt)-0))),
++ max(max(abs(v(phb)-0),abs(v(phb)-v(xf.bt))),abs(v(xf.bt)-0)))
+Bmin st_min 0 V=max(max(max(max(abs(v(xs.g)-v(xs.bt)),abs(v(xs.g)-v(s_in))),abs(v(s_in)-v(xs.bt))),
++ max(max(abs(v(xq.g)-v(xq.bt)),abs(v(xq.g)-v(q_in))),abs(v(q_in)-v(xq.bt)))),
++ max(max(abs(v(xf.g)-v(xf.bt)),abs(v(xf.g)-v(f_in))),abs(v(f_in)-v(xf.bt))))
+Bmpg st_mpg 0 V=max(max(max(max(abs(v(xs.gp)-v(xs.t)),abs(v(xs.gp)-v(xs.g))),abs(v(xs.g)-v(xs.t))),
++ max(max(abs(v(xq.gp)-v(xq.t)),abs(v(xq.gp)-v(xq.g))),abs(v(xq.g)-v(xq.t)))),
++ max(max(abs(v(xf.gp)-v(xf.t)),abs(v(xf.gp)-v(xf.g))),abs(v(xf.g)-v(xf.t))))
+Bmgu st_mgu 0 V=max(max(max(max(abs(v(ph)-v(vdd)),abs(v(ph)-v(xs.gp))),abs(v(xs.gp)-v(vdd))),
++ max(max(abs(v(ph)-v(vdd)),abs(v(ph)-v(xq.gp))),abs(v(xq.gp)-v(vdd)))),
++ max(max(abs(v(ph)-v(vdd)),abs(v(ph)-v(xf.gp))),abs(v(xf.gp)-v(vdd))))
+Bmgk st_mgk 0 V=max(max(max(max(abs(v(ph)-v(xs.bt)),abs(v(ph)-v(xs.gp))),abs(v(xs.gp)-v(xs.bt))),
++ max(max(abs(v(ph)-v(xq.bt)),abs(v(ph)-v(xq.gp))),abs(v(xq.gp)-v(xq.bt)))),
++ max(max(abs(v(ph)-v(xf.bt)),abs(v(ph)-v(xf.gp))),abs(v(xf.gp)-v(xf.bt))))
+Bmgf st_mgf 0 V=max(max(max(max(abs(v(xs.g)-v(xs.bt)),abs(v(xs.g)-v(xs.gp))),abs(v(xs.gp)-v(xs.bt))),
++ max(max(abs(v(xq.g)-v(xq.bt)),abs(v(xq.g)-v(xq.gp))),abs(v(xq.gp)-v(xq.bt)))),
++ max(max(abs(v(xf.g)-v(xf.bt)),abs(v(xf.g)-v(xf.gp))),abs(v(xf.gp)-v(xf.bt))))
+
+Bmgc st_mgc 0 V=max(max(max(max(abs(v(vdd)-v(xs.gd)),abs(v(vdd)-v(xs.g))),abs(v(xs.g)-v(xs.gd))),
++ max(max(abs(v(vdd)-v(xq.gd)),abs(v(vdd)-v(xq.g))),abs(v(xq.g)-v(xq.gd)))),
++ max(max(abs(v(vdd)-v(xf.gd)),abs(v(vdd)-v(xf.g))),abs(v(xf.g)-v(xf.gd))))
+Bmgp st_mgp 0 V=max(max(max(max(abs(v(phb)-v(vdd)),abs(v(xs.dn)-v(xs.gd))),abs(v(xs.gd)-v(vdd))),
++ max(max(abs(v(phb)-v(vdd)),abs(v(xq.dn)-v(xq.gd))),abs(v(xq.gd)-v(vdd)))),
++ max(max(abs(v(phb)-v(vdd)),abs(v(xf.dn)-v(xf.gd))),abs(v(xf.gd)-v(vdd))))
+Bmgd st_mgd 0 V=max(max(max(max(abs(v(xs.dn)-0),abs(v(xs.dn)-v(xs.gd))),abs(v(xs.gd)-0)),
++ max(max(abs(v(xq.dn)-0),abs(v(xq.dn)-v(xq.gd))),abs(v(xq.gd)-0))),
++ max(max(abs(v(xf.dn)-0),abs(v(xf.dn)-v(xf.gd))),abs(v(xf.gd)-0)))
+
+.control
+set num_threads=1
+tran 0.02n 400n
+meas tran i_1 find i(vo1) at=190n
+meas tran i_2 find i(vo2) at=190n
+meas tran i_3 find i(vo3) at=190n
+meas tran i_4 find i(vo4) at=190n
+meas tran i_5 find i(vo5) at=190n
+meas tran i_6 find i(vo6) at=190n
+meas tran i_7 find i(vo7) at=190n
+meas tran i_fa find i(vfao) at=190n
+meas tran i_fb find i(vfbo) at=190n
+meas tran i_ra find i(vrao) at=190n
+meas tran i_ca find i(vcao) at=190n
+let ron = vector(7)
+let ron[0] = 0.01/abs(i_1)
+let ron[1] = 0.01/abs(i_2)
+let ron[2] = 0.01/abs(i_3)
+let ron[3] = 0.01/abs(i_4)
+let ron[4] = 0.01/abs(i_5)
+let ron[5] = 0.01/abs(i_6)
+let ron[6] = 0.01/abs(i_7)
+print ron
+let ron_in_0v6 = ron[0]
+let ron_in_0v9 = ron[3]
+let ron_in_1v2 = ron[6]
+let ron_in_max = vecmax(ron)
+let ron_in_min = vecmin(ron)
+let ron_in_spread = ron_in_max - ron_in_min
+let ron_flip_0v6 = 0.01/abs(i_fa)
+let ron_flip_1v2 = 0.01/abs(i_fb)
+let ron_reset = 0.01/abs(i_ra)
+let ron_cmfb = 0.01/abs(i_ca)
+echo "ron_in_0v6_ohm = $&ron_in_0v6"
+echo "ron_in_0v9_ohm = $&ron_in_0v9"
+echo "ron_in_1v2_ohm = $&ron_in_1v2"
+echo "ron_in_max_ohm = $&ron_in_max"
+echo "ron_in_spread_ohm = $&ron_in_spread"
+echo "ron_flip_0v6_ohm = $&ron_flip_0v6"
+echo "ron_flip_1v2_ohm = $&ron_flip_1v2"
+echo "ron_reset_ohm = $&ron_reset"
+echo "ron_cmfb_ohm = $&ron_cmfb"
+* gate overdrive: Vgs of the main switch at 0.6 and 1.2 V in
+let vg1 = v(x1.g)-v(i1)
+let vg7 = v(x7.g)-v(i7)
+meas tran vgs_0v6 find vg1 at=190n
+meas tran vgs_1v2 find vg7 at=190n
+* worst stress per device over the whole transient
+meas tran stress_msw_v max v(st_msw)
+meas tran stress_mch_v max v(st_mch)
+meas tran stress_mbd_v max v(st_mbd)
+meas tran stress_min_v max v(st_min)
+meas tran stress_mpg_v max v(st_mpg)
+meas tran stress_mgu_v max v(st_mgu)
+meas tran stress_mgk_v max v(st_mgk)
+meas tran stress_mgf_v max v(st_mgf)
+meas tran stress_mgd_v max v(st_mgd)
+meas tran stress_mgc_v max v(st_mgc)
+meas tran stress_mgp_v max v(st_mgp)
+let smax = stress_msw_v
+if stress_mch_v > smax
+  let smax = stress_mch_v
+end
+if stress_mbd_v > smax
+  let smax = stress_mbd_v
+end
+if stress_min_v > smax
+  let smax = stress_min_v
+end
+if stress_mpg_v > smax
+  let smax = stress_mpg_v
+end
+if stress_mgu_v > smax
+  let smax = stress_mgu_v
+end
+if stress_mgk_v > smax
+  let smax = stress_mgk_v
+end
+if stress_mgf_v > smax
+  let smax = stress_mgf_v
+end
+if stress_mgd_v > smax
+  let smax = stress_mgd_v
+end
+if stress_mgc_v > smax
+  let smax = stress_mgc_v
+end
+if stress_mgp_v > smax
+  let smax = stress_mgp_v
+end
+let smargin = smax - v(vdd)[0]
+echo "stress_max_v = $&smax"
+echo "stress_over_vdd_v = $&smargin"
+* pedestal and leakage of the switch that samples 1.2 V
+meas tran vq_on find v(q_out) at=199n
+meas tran vq_held find v(q_out) at=202n
+meas tran vq_a find v(q_out) at=210n
+meas tran vq_b find v(q_out) at=390n
+let ped = (vq_held - vq_on)*1000
+echo "pedestal_mv = $&ped"
+let droop = (vq_b - vq_a)*1e6
+echo "droop_uv = $&droop"
+let ileak = (vq_a - vq_b)*1e-12/180e-9*1e12
+echo "leak_pa = $&ileak"
+.endc
+.end
