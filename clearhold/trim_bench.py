@@ -26,9 +26,10 @@ from clearhold.trim import TrimError, pins, trim
 
 TCLK = 200e-9          # 5 MS/s
 T_READ = 190.5e-9      # read point in a period: 90 ns after the hold edge
-NWARM = 5              # periods before the first reading (start-up from the op)
-PER_CODE = 2           # periods from a code change to its reading
-NTEMP = 5              # periods of each temperature transient
+NWARM = 10             # periods before the first reading (start-up from the op:
+                       # the common mode and the references settle in ~10)
+PER_CODE = 1           # periods from a code change to its reading
+NTEMP = 8              # periods of each temperature transient
 MAX_PERIODS = 40       # budget a sample (design review R7)
 
 DECK = """* trim bench: the whole macro with its inputs shorted to the common mode

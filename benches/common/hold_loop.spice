@@ -164,6 +164,19 @@ alter irfo dc=$&cio
 alter irfi dc=$&cii
 alter irfb dc=$&cib
 op
+* the servos' 10 Mohm carry the nodes' leakage (junctions, off switches: ~1 nA
+* at 125 C, ~10 mV): one correction of each servo's source puts x and ctrl at
+* their transient levels relative to the outputs
+let cxp = (v(xdut.xcore.xp) - v(outp)) - (tran1.txp - tran1.top)
+let cxn = (v(xdut.xcore.xn) - v(outn)) - (tran1.txn - tran1.ton)
+let ccc = (v(xdut.xcore.ctrl) - (v(outp) + v(outn))/2) - (tran1.tct - (tran1.top + tran1.ton)/2)
+let svp2 = tran1.svp + cxp
+let svn2 = tran1.svn + cxn
+let svc2 = tran1.svc + ccc
+alter vsvp dc=$&svp2
+alter vsvn dc=$&svn2
+alter vsvc dc=$&svc2
+op
 let e1 = abs(v(outp) - tran1.top)
 let e2 = abs(v(outn) - tran1.ton)
 let e3 = abs(v(xdut.xcore.xp) - tran1.txp)

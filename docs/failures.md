@@ -25,3 +25,116 @@ Each failure met while designing clear-hold: its symptom, its cause and its fix.
 - **`meas ... find v(a,b)` failed in a control block.** Cause: ngspice's
   `meas` in a control block does not take a node pair. Fix: each node is
   measured alone and the difference is taken with `let`.
+- **Loop bench: the operating point sat 12 mV from the transient.** Cause: the
+  references that the switches load (vcmo, vcmi, vbcm) sit 3-11 mV lower in the
+  running circuit than at DC: every bootstrapped switch draws the charge of its
+  boost capacitor's parasitics from its driven side at each turn-on (~0.5 uA
+  from vbcm, ~0.4 uA from vcmo at tt). Fix: the bench solves, from three
+  operating points, the DC currents out of those nodes that put them at their
+  transient levels, and applies them for the AC runs' operating point.
+- **Loop bench: 3.5 mV left between operating point and transient on ctrl.**
+  Cause: ngspice's gmin (1e-12 S at each junction) on the several junctions of
+  ctrl and x draws ~3 pA through the 1 Gohm servos. Fix: 10 Mohm servos, still
+  three orders above the nodes' impedance at the crossovers.
+- **Loop bench: a reference to the first AC run's vectors failed.** Cause:
+  ngspice numbers plots with one counter for all analyses, so after six
+  operating points the first AC plot is `ac6`, not `ac1`. Fix: the deck keeps
+  the plot's name (`set pv = $curplot`) and reads `{$pv}.v1`.
+- **Own ngspice runs disagreed with signoff's by tens of mV.** Cause: signoff's
+  start-up file sets `ngbehavior=hsa` (and more); a bare `ngspice -b` or
+  `ngspice -n` run does not. Fix: debugging runs set SPICE_USERINIT_DIR to
+  signoff's start-up folder, and the trim bench's session reads it (no `-n`
+  when it is set).
+
+## Whole macro
+
+- **sfdr refused: "record is not coherent" (tone fitted at bin 31.018).**
+  Cause: the held amplitude grew from 0.08 V to 0.58 V over the record: ctrl
+  started near 0 V (a floating node at the operating point), the PMOS loads
+  were fully on and the outputs sat at the rail while the CMFB crept up by
+  ~0.03 V a period. The CMFB had Cc = 50 fF, Cr = 40 fF, sized against a
+  stand-in OTA, while the GP's load sources put ~3.4 pF a side of gate on ctrl.
+  Fix: the OTA's load sources are split, 25 of 31 fingers on vbcm and 6 on ctrl
+  (a new OTA port, vbcm), and the CMFB's capacitors are 250 fF; the macro then
+  starts in 5 periods and the spectrum's coherence check passes.
+- **Trim step 1.77 mV (row 1.2 mV).** Cause: the DAC unit was set at 1.0 uA
+  before the OTA's gm1 and beta were known. Fix: the bias block's DAC replica
+  is 20 units (Iu = 0.5 uA); the step is 0.83-0.87 mV at tt.
+
+## OTA and its geometric program (first cuts)
+
+- **Hand-sized OTA gave 38 dB.** Cause: the tail and load PMOS were in triode:
+  pfet_01v8 |Vth| is about 1 V, so a usual overdrive leaves no headroom at vcmi.
+  Fix: sizing by the GP, with saturation and headroom bounds.
+- **Device sweeps with current-forced drains failed to converge and took 3 min.**
+  Cause: grid points that cannot carry their current. Fix: a DC sweep of the
+  shared gate at fixed Vds, read at the grid currents by interpolation.
+- **pfet Cgd came out negative.** Cause: the model reports the intrinsic pfet
+  cgd with the opposite sign. Fix: Cgd = |cgd| + cgdo.
+- **First GP result: 62 dB, 28 MHz, outputs at the rail at ff_hot.** Cause: the
+  tail at L = 0.15 um; short-channel effects made its current 0.6-2x the
+  replica's. Fix: a current-source bound (gds * 0.5 V <= 10 % of I) on M0, M4,
+  M10 and Ic >= 1.2 I1.
+- **ota_dc's operating-point check failed (36-85 mV).** Cause: an ideal CMFB of
+  gain 20 made the bench's common-mode loop unstable. Fix: gain 1, clamped.
+- **Sinks and load sources in triode in ota_dc.** Cause: cascode-gate diodes
+  scaled by W/L give too little extra Vgs in weak or moderate inversion. Fix:
+  replica Vgs plus an explicit shift.
+- **ota_dc's check failed at ff_hot (8 mV) under signoff only.** Cause: the servo
+  was open during the transient (1 GH, 1 F), so uV of error at the inputs came
+  out amplified. Fix: 1 nH / 1 fF for the transient, back for the AC.
+- **GP infeasible once sweep points at W = 500, 1000 um were added.** Cause:
+  extrapolation beyond W = 200 um had been optimistic. Fix: the tail's margin
+  above Vdsat lowered from 50 to 40 mV (phase one named the binding
+  constraints each time). The tail stays at its W bound (open item).
+- **0.1 V saturation margin per device infeasible.** Cause: swing at ss_hot and
+  NEF at ff_hot pull the sinks' gm/Id apart. Fix: 75 mV.
+
+## Bootstrapped switch, CMFB, clock generator (first cuts)
+
+- **Bottom plate fell to -0.4 V at turn-on (2.2 V across gate-control devices).**
+  Cause: the boost capacitor's two plates float for a moment while the gate
+  takes charge. Fix: the charge PMOS as wide as the switch, a weak
+  capacitor-to-gate PMOS.
+- **Gate minus far side reached vdd + 0.6 V closing onto a full-scale step.**
+  Cause: the gate rose faster than the far side. Fix: a ~1 ns gate rise.
+- **Gate-discharge cascode held 1.9 V drain-source at ss_cold; hit 1.9 V at
+  turn-off.** Cause: its middle node floated at vdd - Vt, and fell before the
+  gate. Fix: a PMOS holds that node at vdd while on; the lower device and that
+  PMOS are driven from a slow local inverter.
+- **Local inverter output at vdd + 0.12 V.** Cause: the clock edge coupled onto a
+  small node. Fix: inverter PMOS L = 0.5 um, driven devices >= 1 um wide.
+- **Gate minus bottom plate vdd + 0.13 V at turn-off.** Cause: the
+  capacitor-to-gate PMOS too weak. Fix: 0.075 wsw, the charge PMOS at wsw.
+- **CMFB common mode settled 0.48 V off (stand-in OTA).** Cause: a bootsw with
+  ctrl as its driven side took 5-8 fC a period from the floating ctrl node.
+  Fix: the vbcm-referenced booster `cmfb_refsw`.
+- **clkgen lead 0.17 ns at ff_cold.** Cause: short-L delay cells spread 2.2x
+  over corners. Fix: long-L dlygate4sd3_1 cells (1.4x).
+- **p2-fall to p1e-rise gap 0.49 ns at ff_cold.** Fix: a dlygate4sd3_1 on the p2
+  feedback.
+
+## Bias and trim DAC (first cuts)
+
+- **0.6 pF at the folding node from the DAC.** Cause: long-L sinks straight on
+  the node. Fix: a cascode per bit and side at the node, its gate made inside.
+- **Unequal bit currents with 0.42 um fingers; a model parameter check failed.**
+  Cause: w=3.36 nf=8 l=0.5 fails the model's check; w=1.68 nf=4 gave 0.66x the
+  current of four 0.42 um devices. Fix: the unit geometry repeated with m=.
+- **Major-carry sigma 0.09-0.13 LSB.** Cause: strong-inversion sinks at their
+  knee under the cascode. Fix: weak-inversion units (w=12 l=12) at 0.11-0.16 V.
+- **91 fF at the folding node with all bits off.** Cause: l=2 cascodes under an
+  off switch kept their channel. Fix: l=0.5.
+- **vcmo kick did not shrink with twice the decoupling.** Cause: it is a DC
+  shift (charge x frequency x Thevenin resistance). Fix: divider current
+  10 -> 14.4 uA.
+- **References took 4.4 us to start.** Cause: 45 kohm x 10 pF. Fix: decoupling
+  split between the rails in the divider's ratio.
+- **Iu 0.71 uA at ss_cold.** Cause: the vbn and vbd legs fed through the PMOS
+  load replicas, out of headroom there. Fix: fed from the leg-S PMOS diode.
+- **iref pin at ~1200 V at ss_cold.** Cause: the ideal current source had no
+  path while the cascode was off. Fix: clamp diode XR3.
+- **ctrl 50-96 mV below vbcm.** Cause: replica finger width unlike the OTA's.
+  Fix: finger counts matched to 0.8 % in current per um.
+- **Printed values wrong.** Cause: ngspice `let c`, `let e` collide with the
+  constants c and e. Fix: other names.
