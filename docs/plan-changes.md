@@ -10,3 +10,9 @@ its reason stand here.
 | `th_core` | wiring estimates of the core in `top/wireloads.spice` | the x and a nets' estimates are lines of `blocks/th_core.spice` | the x and a nets are internal to th_core; a netlist above it cannot reach them by port. They go with th_core's schematic when its extraction replaces it. |
 | `th_core` | — | 0 V test points `VTPP`, `VTPN` (OTA inputs) and `VTPC` (ctrl at the OTA) | the loop and cmloop benches inject Tian's probe through them; in use they carry the circuit's own currents and change nothing. |
 | `cmfb` | switches follow R3 | the hold-phase switch between Cr and ctrl is `cmfb_refsw`, a booster referenced to vbcm | a bootsw takes its boost charge from its driven side; with ctrl as that side it pulled the floating ctrl node 0.48 V off balance. |
+
+The GP report's own ngspice checks (`docs/gp-report.md`) simulate the OTA as
+the geometric program sized it, with each load source whole on one gate; in
+`blocks/ota.spice` the same width, length and fingers are split between vbcm
+and ctrl (above). The split changes no differential figure at DC; the
+`ota_dc` bench runs `blocks/ota.spice` itself.

@@ -12,7 +12,7 @@ README's results table.
 | R1 — AC benches settle at a false operating point | loop and cmloop close x, ctrl and each conducting boost capacitor at DC with 10 Mohm servos set from the deck's own transient, hold the switched references at their transient levels, compare the operating point with the transient and print no margin when `op_error_mv` > 5; ota_dc closes its loops at DC only and refuses beyond 5 mV | benches `loop`, `cmloop`, `ota_dc` print `op_error_mv`; `tests/cases/test_gp_bench.py` shows ota_dc refusing | handled at tt (loop and cmloop `op_error_mv` 4.1, ota_dc 5e-10), ss_cold (0.18), ff_cold (1.7); at ss_hot and ff_hot the benches refuse to report (8.9, 6.0 mV): pending, as the check means to (CI run 2026-12-25) |
 | R2 — the model cannot come within 3 dB | the model is not built (later issue); the static transfer of the hold configuration is its planned gain | — | open: belongs to the model's issue (pending `model_sfdr_match`) |
 | R3 — mid-rail switches near threshold at ss_cold | every mid-rail switch is a bootstrapped nfet (input, flip, output reset, CMFB; the CMFB's ctrl-side switch boosted from vbcm); only the vcmi switches are plain NMOS (~0.5 V overdrive at ss_cold) | bench `bootsw` (Ron 0.6–1.2 V, stress, every corner); `loop` prints `ron_flip_ohm`; `loop` and `settling` at ss_cold in CI | handled: flip switch 94 Ω at tt, 73 Ω at ss_cold, 121 Ω at ss_hot; loop 84.3° at ss_cold; settling 0.024 mV at ss_cold; switch stress ≤ vdd + 0.095 V (CI run 2026-12-25) |
-| R4 — the trim DAC cannot saturate or steer | long-L weak-inversion unit sinks on their own gate bias vbd (own bias leg), a cascode and a switch per bit and side scaled with its weight, inverters and gates inside `trimdac` | bench `dac`: `worst_step_lsb`, `mono`, `zero_ua` at every corner | handled at every corner: monotonic, unit 0.44–0.49 µA, code 0 carries < 1 nA (CI run 2026-12-25, `make blocks`); with mismatch (10 samples at tt, ss_cold, ff_hot, the DAC's own design runs) worst step 0.09 LSB |
+| R4 — the trim DAC cannot saturate or steer | long-L weak-inversion unit sinks on their own gate bias vbd (own bias leg), a cascode and a switch per bit and side scaled with its weight, inverters and gates inside `trimdac` | bench `dac`: `worst_step_lsb`, `mono`, `zero_ua` at every corner | handled at every corner: monotonic, unit 0.44–0.49 µA, code 0 carries < 1 nA (CI run 2026-12-25, `make blocks`); with mismatch, in the design runs `signoff sim signoff/clear-hold.toml dac --samples 10` at tt, ss_cold and ff_hot (not part of CI), worst step 0.09 LSB and carry sigma 0.02–0.035 LSB |
 | R5 — the GP's PM bound was not a posynomial | the PM bound uses the monomial gm1/C_L,min; the expression code refuses a posynomial denominator | `tests/cases/test_gp_solver.py` (refusal, known optimum) | handled: tests pass |
 | R6 — the major carry sat where trims land | sign-magnitude DAC (t4 steers, code 0 = no correction), step ~0.9 mV, the procedure reads c−1, c, c+1 | bench `trim` (3 corners × 10 samples); `tests/cases/test_trim.py` | handled: 30 of 30 samples trimmed within −0.41 … +0.38 mV, step 0.79–0.98 mV (CI run 2026-12-25) |
 | R7 — CI cannot fit a trim search of separate transients | one interactive ngspice session a sample: one transient stopped, read, re-coded and resumed; two short transients at −40 and 125 C | bench `trim` prints `periods`; `tests/cases/test_ngspice_pause.py` shows a source altered during a pause taking effect; `.ci/run` prints its time | handled: 35–36 periods a sample, ~1,900 periods in all CI; CI 8 min 36 s (CI run 2026-12-25) |
