@@ -80,13 +80,13 @@ Rron ronout ronlo 50k
 Vronlo ronlo 0 {vdd/2-0.5}
 .control
 set num_threads=1
-* 12 periods with the clock running (the common mode is within ~10 mV of
-* its steady value after ~10); read at the end of the last hold
 * first the hold-phase operating point with the servos at their first guesses,
 * to set ctrl's servo at vbcm (its nominal level); the transient starts there
 op
 let svc0 = v(xdut.vcmo) - v(xdut.vbcm)
 alter vsvc dc=$&svc0
+* 12 periods with the clock running (the common mode is within ~10 mV of
+* its steady value after ~10); read at the end of the last hold
 tran 0.2n 2.4u 0 0.5n
 meas tran top find v(outp) at=2.3905u
 meas tran ton find v(outn) at=2.3905u
@@ -184,25 +184,8 @@ let e4 = abs(v(xdut.xcore.xn) - tran1.txn)
 let e5 = abs(v(xdut.xcore.ctrl) - tran1.tct)
 let e6 = abs(v(xdut.foldp) - tran1.tfp)
 let e7 = abs(v(xdut.foldn) - tran1.tfn)
-let op_error_mv = 1e3 * e1
-if e2 > op_error_mv/1e3
-  let op_error_mv = 1e3 * e2
-end
-if e3 > op_error_mv/1e3
-  let op_error_mv = 1e3 * e3
-end
-if e4 > op_error_mv/1e3
-  let op_error_mv = 1e3 * e4
-end
-if e5 > op_error_mv/1e3
-  let op_error_mv = 1e3 * e5
-end
-if e6 > op_error_mv/1e3
-  let op_error_mv = 1e3 * e6
-end
-if e7 > op_error_mv/1e3
-  let op_error_mv = 1e3 * e7
-end
+compose op_errs values $&e1 $&e2 $&e3 $&e4 $&e5 $&e6 $&e7
+let op_error_mv = 1e3 * vecmax(op_errs)
 let vout_dc = v(outp) - v(outn)
 let eo = 1e3*e1
 let ex = 1e3*e3

@@ -118,25 +118,23 @@ class Posynomial:
 
     __rmul__ = __mul__
 
-    def __truediv__(self, o):
-        if isinstance(o, numbers.Real):
-            return Posynomial([t / o for t in self.terms])
-        if isinstance(o, Monomial):
-            return Posynomial([t / o for t in self.terms])
-        if isinstance(o, Posynomial):
-            if len(o.terms) == 1:
-                return self / o.terms[0]
-            raise PosynomialDenominatorError(
-                f"cannot divide by a posynomial of {len(o.terms)} terms ({o!r}): "
-                "only monomial denominators keep a geometric program convex")
-        return NotImplemented
-
-    def __rtruediv__(self, o):
+    def sole_term(self):
+        """The monomial of a one-term posynomial; any other refuses to be a denominator."""
         if len(self.terms) == 1:
-            return o / self.terms[0]
+            return self.terms[0]
         raise PosynomialDenominatorError(
             f"cannot divide by a posynomial of {len(self.terms)} terms ({self!r}): "
             "only monomial denominators keep a geometric program convex")
+
+    def __truediv__(self, o):
+        if isinstance(o, (numbers.Real, Monomial)):
+            return Posynomial([t / o for t in self.terms])
+        if isinstance(o, Posynomial):
+            return self / o.sole_term()
+        return NotImplemented
+
+    def __rtruediv__(self, o):
+        return o / self.sole_term()
 
     def __pow__(self, p):
         if len(self.terms) == 1:
