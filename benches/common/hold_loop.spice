@@ -186,7 +186,7 @@ let e6 = abs(v(xdut.foldp) - tran1.tfp)
 let e7 = abs(v(xdut.foldn) - tran1.tfn)
 compose op_errs values $&e1 $&e2 $&e3 $&e4 $&e5 $&e6 $&e7
 let op_error_mv = 1e3 * vecmax(op_errs)
-let vout_dc = v(outp) - v(outn)
+let vout_dc = 1e3 * (v(outp) - v(outn))
 let eo = 1e3*e1
 let ex = 1e3*e3
 let ec = 1e3*e5
