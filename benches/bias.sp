@@ -55,7 +55,7 @@ Xsn xn p1e vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 * bench artefact that takes microseconds to recover).
 Rxp xp vcmi 1g
 Rxn xn vcmi 1g
-.ic v(vint)=0 v(xp)={0.28*vdd} v(xn)={0.28*vdd} v(crtp)={0.5*vdd} v(crtn)={0.5*vdd} v(crbp)={0.25*vdd} v(crbn)={0.25*vdd}
+.ic v(vint)=0 v(xp)={0.22*vdd} v(xn)={0.22*vdd} v(crtp)={0.5*vdd} v(crtn)={0.5*vdd} v(crbp)={0.25*vdd} v(crbn)={0.25*vdd}
 * CMFB capacitors: top plate vcmo (track) / output (hold), bottom vbcm / ctrl
 .model swm sw vt = {0.5*vdd} vh = 0 ron = 500 roff = 1e12
 Vop op 0 pulse({0.5*vdd + 0.3} {0.5*vdd - 0.3} {t0} 0.3n 0.3n {per - 0.3n} {2*per})
@@ -95,9 +95,9 @@ meas tran iota avg i(vdda) from=5.0u to=5.9u
 meas tran vddv avg v(vdd) from=5.0u to=5.9u
 * every measure must have run: a missing one stops the bench
 let vcmo_err_mv = 1000 * (vcmo_v - 0.5 * vddv)
-let vcmi_err_mv = 1000 * (vcmi_v - 0.28 * vddv)
+let vcmi_err_mv = 1000 * (vcmi_v - 0.22 * vddv)
 let bias_ua = -1e6 * ibias
-let bias_mw = 1e3 * vddv * (-ibias + 10e-6)
+let bias_mw = -1e3 * vddv * ibias
 let ota_ua = -1e6 * iota
 let m10_vsd = vddv - pcp_v
 let m6_vds = outcm_v - fold_v

@@ -1,18 +1,28 @@
-bootsw unit bench: Ron versus vin, worst device stress, hold-phase pedestal and leakage
+bootsw unit bench: Ron versus vin, charge drawn from vin, worst device stress, pedestal and leakage
 * Plain deck for signoff; bootsw is not a listed cell (it is part of th_core's
 * schematic), so the deck includes its file; {vdd} is set per corner.
 * ph: off 0-100 ns (boost capacitor charges), on 100-200 ns, off 200-400 ns.
 * Sizes as used in th_core: input switches wsw = 12, flip switches wsw = 12,
-* output reset wsw = 6, CMFB switches wsw = 1.
+* output reset wsw = 12, CMFB switches wsw = 1.
 * Ron: vout held 10 mV below vin by a source; Ron = 10 mV / I at 190 ns.
 * Stress: gate-source, gate-drain, drain-source of every device of three
 * instances (a tracking input switch, a switch that closes onto a full-scale
 * step and then holds, a flip switch that closes onto a 0.3 V step), maximum over the whole transient.
+* Charge drawn from vin: a 0 V source (vm) in series with the vin pin carries
+* all the current the switch takes from its driven node. Its integral from
+* 1 ns before to 10 ns after each edge (ph rises at 100 ns, falls at 200 ns),
+* less the mean current of the 9 ns before that window times its length, is
+* the charge of that edge; positive is taken from vin. Cases at wsw = 12: vin
+* from an ideal source through 50 ohm at 0.6, 0.9 and 1.2 V (the macro's
+* input), and vin on a 2 pF node fed through 10 kohm at 0.6 and 1.2 V (the
+* flip switch on the OTA output); vout on 1 pF returned to the same level
+* through 100 kohm, so no signal charge flows. The figures are the worst
+* magnitudes over the five cases.
 * Pedestal: a 1.2 V input sampled on 1 pF, held level minus input 2 ns after
 * ph falls. Leakage: droop of that 1 pF from 210 to 390 ns while the input
 * sits at 0.6 V (worst: 0.6 V across the off switch).
 .include blocks/bootsw.spice
-.param wsw_in=12 wsw_fl=12 wsw_rs=6 wsw_cm=1
+.param wsw_in=12 wsw_fl=12 wsw_rs=12 wsw_cm=1
 
 Vdd vdd 0 {vdd}
 Vph ph 0 PWL(0 0 100n 0 100.2n {vdd} 200n {vdd} 200.2n 0)
@@ -55,6 +65,41 @@ Vca ca 0 0.9
 Vcao cao 0 {0.9-dv}
 XCA ca cao ph phb vdd 0 bootsw wsw={wsw_cm}
 
+* charge cases: vin through 50 ohm
+Vqa6 qa6s 0 0.6
+Rqa6 qa6s qa6n 50
+Vma6 qa6n qa6i 0
+XQA6 qa6i qa6o ph phb vdd 0 bootsw wsw={wsw_in}
+Cqa6 qa6o 0 1p
+Rqao6 qa6o qa6s 100k
+Vqa9 qa9s 0 0.9
+Rqa9 qa9s qa9n 50
+Vma9 qa9n qa9i 0
+XQA9 qa9i qa9o ph phb vdd 0 bootsw wsw={wsw_in}
+Cqa9 qa9o 0 1p
+Rqao9 qa9o qa9s 100k
+Vqa12 qa12s 0 1.2
+Rqa12 qa12s qa12n 50
+Vma12 qa12n qa12i 0
+XQA12 qa12i qa12o ph phb vdd 0 bootsw wsw={wsw_in}
+Cqa12 qa12o 0 1p
+Rqao12 qa12o qa12s 100k
+* charge cases: vin on a 2 pF node
+Vqb6 qb6s 0 0.6
+Rqb6 qb6s qb6n 10k
+Cqb6 qb6n 0 2p
+Vmb6 qb6n qb6i 0
+XQB6 qb6i qb6o ph phb vdd 0 bootsw wsw={wsw_in}
+Cqbo6 qb6o 0 1p
+Rqbo6 qb6o qb6s 100k
+Vqb12 qb12s 0 1.2
+Rqb12 qb12s qb12n 10k
+Cqb12 qb12n 0 2p
+Vmb12 qb12n qb12i 0
+XQB12 qb12i qb12o ph phb vdd 0 bootsw wsw={wsw_in}
+Cqbo12 qb12o 0 1p
+Rqbo12 qb12o qb12s 100k
+
 * stress instances
 * xs: input switch tracking a 2.5 MHz sine, 0.6-1.2 V, through 50 ohm, onto 1 pF
 Vs sg 0 SIN(0.9 0.3 2.5meg 0 0 0)
@@ -83,9 +128,9 @@ Bmch st_mch 0 V=max(max(max(max(abs(v(xs.g)-v(vdd)),abs(v(xs.g)-v(xs.t))),abs(v(
 Bmbd st_mbd 0 V=max(max(max(max(abs(v(phb)-0),abs(v(phb)-v(xs.bt))),abs(v(xs.bt)-0)),
 + max(max(abs(v(phb)-0),abs(v(phb)-v(xq.bt))),abs(v(xq.bt)-0))),
 + max(max(abs(v(phb)-0),abs(v(phb)-v(xf.bt))),abs(v(xf.bt)-0)))
-Bmin st_min 0 V=max(max(max(max(abs(v(xs.g)-v(xs.bt)),abs(v(xs.g)-v(s_in))),abs(v(s_in)-v(xs.bt))),
-+ max(max(abs(v(xq.g)-v(xq.bt)),abs(v(xq.g)-v(q_in))),abs(v(q_in)-v(xq.bt)))),
-+ max(max(abs(v(xf.g)-v(xf.bt)),abs(v(xf.g)-v(f_in))),abs(v(f_in)-v(xf.bt))))
+Bmin st_min 0 V=max(max(max(max(abs(v(xs.g)-v(s_in)),abs(v(xs.g)-v(xs.m))),abs(v(s_in)-v(xs.m))),
++ max(max(abs(v(xq.g)-v(q_in)),abs(v(xq.g)-v(xq.m))),abs(v(q_in)-v(xq.m)))),
++ max(max(abs(v(xf.g)-v(f_in)),abs(v(xf.g)-v(xf.m))),abs(v(f_in)-v(xf.m))))
 Bmpg st_mpg 0 V=max(max(max(max(abs(v(xs.gp)-v(xs.t)),abs(v(xs.gp)-v(xs.g))),abs(v(xs.g)-v(xs.t))),
 + max(max(abs(v(xq.gp)-v(xq.t)),abs(v(xq.gp)-v(xq.g))),abs(v(xq.g)-v(xq.t)))),
 + max(max(abs(v(xf.gp)-v(xf.t)),abs(v(xf.gp)-v(xf.g))),abs(v(xf.g)-v(xf.t))))
@@ -98,7 +143,12 @@ Bmgk st_mgk 0 V=max(max(max(max(abs(v(ph)-v(xs.bt)),abs(v(ph)-v(xs.gp))),abs(v(x
 Bmgf st_mgf 0 V=max(max(max(max(abs(v(xs.g)-v(xs.bt)),abs(v(xs.g)-v(xs.gp))),abs(v(xs.gp)-v(xs.bt))),
 + max(max(abs(v(xq.g)-v(xq.bt)),abs(v(xq.g)-v(xq.gp))),abs(v(xq.gp)-v(xq.bt)))),
 + max(max(abs(v(xf.g)-v(xf.bt)),abs(v(xf.g)-v(xf.gp))),abs(v(xf.gp)-v(xf.bt))))
-
+Bmtn st_mtn 0 V=max(max(max(max(abs(v(ph)-v(xs.bt)),abs(v(ph)-v(xs.m))),abs(v(xs.bt)-v(xs.m))),
++ max(max(abs(v(ph)-v(xq.bt)),abs(v(ph)-v(xq.m))),abs(v(xq.bt)-v(xq.m)))),
++ max(max(abs(v(ph)-v(xf.bt)),abs(v(ph)-v(xf.m))),abs(v(xf.bt)-v(xf.m))))
+Bmtp st_mtp 0 V=max(max(max(max(abs(v(phb)-v(xs.bt)),abs(v(phb)-v(xs.m))),abs(v(xs.bt)-v(xs.m))),
++ max(max(abs(v(phb)-v(xq.bt)),abs(v(phb)-v(xq.m))),abs(v(xq.bt)-v(xq.m)))),
++ max(max(abs(v(phb)-v(xf.bt)),abs(v(phb)-v(xf.m))),abs(v(xf.bt)-v(xf.m))))
 Bmgc st_mgc 0 V=max(max(max(max(abs(v(vdd)-v(xs.gd)),abs(v(vdd)-v(xs.g))),abs(v(xs.g)-v(xs.gd))),
 + max(max(abs(v(vdd)-v(xq.gd)),abs(v(vdd)-v(xq.g))),abs(v(xq.g)-v(xq.gd)))),
 + max(max(abs(v(vdd)-v(xf.gd)),abs(v(vdd)-v(xf.g))),abs(v(xf.g)-v(xf.gd))))
@@ -166,6 +216,8 @@ meas tran stress_mgu_v max v(st_mgu)
 meas tran stress_mgk_v max v(st_mgk)
 meas tran stress_mgf_v max v(st_mgf)
 meas tran stress_mgd_v max v(st_mgd)
+meas tran stress_mtn_v max v(st_mtn)
+meas tran stress_mtp_v max v(st_mtp)
 meas tran stress_mgc_v max v(st_mgc)
 meas tran stress_mgp_v max v(st_mgp)
 let smax = stress_msw_v
@@ -193,6 +245,12 @@ end
 if stress_mgd_v > smax
   let smax = stress_mgd_v
 end
+if stress_mtp_v > smax
+  let smax = stress_mtp_v
+end
+if stress_mtn_v > smax
+  let smax = stress_mtn_v
+end
 if stress_mgc_v > smax
   let smax = stress_mgc_v
 end
@@ -202,6 +260,75 @@ end
 let smargin = smax - v(vdd)[0]
 echo "stress_max_v = $&smax"
 echo "stress_over_vdd_v = $&smargin"
+* charge drawn from vin at each edge
+meas tran i0_a6 avg i(vma6) from=90n to=99n
+meas tran q0_a6 integ i(vma6) from=99n to=110n
+meas tran i1_a6 avg i(vma6) from=190n to=199n
+meas tran q1_a6 integ i(vma6) from=199n to=210n
+let qon_a6 = (q0_a6 - i0_a6*11n)*1e15
+let qoff_a6 = (q1_a6 - i1_a6*11n)*1e15
+meas tran i0_a9 avg i(vma9) from=90n to=99n
+meas tran q0_a9 integ i(vma9) from=99n to=110n
+meas tran i1_a9 avg i(vma9) from=190n to=199n
+meas tran q1_a9 integ i(vma9) from=199n to=210n
+let qon_a9 = (q0_a9 - i0_a9*11n)*1e15
+let qoff_a9 = (q1_a9 - i1_a9*11n)*1e15
+meas tran i0_a12 avg i(vma12) from=90n to=99n
+meas tran q0_a12 integ i(vma12) from=99n to=110n
+meas tran i1_a12 avg i(vma12) from=190n to=199n
+meas tran q1_a12 integ i(vma12) from=199n to=210n
+let qon_a12 = (q0_a12 - i0_a12*11n)*1e15
+let qoff_a12 = (q1_a12 - i1_a12*11n)*1e15
+meas tran i0_b6 avg i(vmb6) from=90n to=99n
+meas tran q0_b6 integ i(vmb6) from=99n to=110n
+meas tran i1_b6 avg i(vmb6) from=190n to=199n
+meas tran q1_b6 integ i(vmb6) from=199n to=210n
+let qon_b6 = (q0_b6 - i0_b6*11n)*1e15
+let qoff_b6 = (q1_b6 - i1_b6*11n)*1e15
+meas tran i0_b12 avg i(vmb12) from=90n to=99n
+meas tran q0_b12 integ i(vmb12) from=99n to=110n
+meas tran i1_b12 avg i(vmb12) from=190n to=199n
+meas tran q1_b12 integ i(vmb12) from=199n to=210n
+let qon_b12 = (q0_b12 - i0_b12*11n)*1e15
+let qoff_b12 = (q1_b12 - i1_b12*11n)*1e15
+let qon = abs(qon_a6)
+let qoff = abs(qoff_a6)
+if abs(qon_a9) > qon
+  let qon = abs(qon_a9)
+end
+if abs(qoff_a9) > qoff
+  let qoff = abs(qoff_a9)
+end
+if abs(qon_a12) > qon
+  let qon = abs(qon_a12)
+end
+if abs(qoff_a12) > qoff
+  let qoff = abs(qoff_a12)
+end
+if abs(qon_b6) > qon
+  let qon = abs(qon_b6)
+end
+if abs(qoff_b6) > qoff
+  let qoff = abs(qoff_b6)
+end
+if abs(qon_b12) > qon
+  let qon = abs(qon_b12)
+end
+if abs(qoff_b12) > qoff
+  let qoff = abs(qoff_b12)
+end
+echo "charge_on_50r_0v6_fc = $&qon_a6"
+echo "charge_off_50r_0v6_fc = $&qoff_a6"
+echo "charge_on_50r_0v9_fc = $&qon_a9"
+echo "charge_off_50r_0v9_fc = $&qoff_a9"
+echo "charge_on_50r_1v2_fc = $&qon_a12"
+echo "charge_off_50r_1v2_fc = $&qoff_a12"
+echo "charge_on_2p_0v6_fc = $&qon_b6"
+echo "charge_off_2p_0v6_fc = $&qoff_b6"
+echo "charge_on_2p_1v2_fc = $&qon_b12"
+echo "charge_off_2p_1v2_fc = $&qoff_b12"
+echo "charge_on_fc = $&qon"
+echo "charge_off_fc = $&qoff"
 * pedestal and leakage of the switch that samples 1.2 V
 meas tran vq_on find v(q_out) at=199n
 meas tran vq_held find v(q_out) at=202n

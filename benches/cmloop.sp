@@ -1,40 +1,44 @@
-* cmloop: phase margin of the common-mode loop of the whole macro in the hold
-* phase (OTA, switched-capacitor CMFB, 2 pF loads, flip-around capacitors).
-* Loop broken at ctrl where it enters the OTA (test point VTPC in th_core),
-* Tian's double injection: voltage run (V on VTPC), current run (I into ctrlo).
-*   T = -1/(1 - 1/(2(I1 V2 - V1 I2) - V1 - I2)),  V = v(ctrlo), I = i(VTPC)
-* R1: the DC paths are set from the deck's own transient; the operating point is
-* compared with the transient (op_error_mv) and no margin is reported beyond 5 mV.
-.include top/wireloads.spice
-.include top/clear_hold.spice
+* cmloop: common-mode hold-phase loop gain
+
+.param nwarm=8 tramp=0 tclkstop={nwarm*200n + 150n} tva={nwarm*200n + 200n} tlead=300n tw=2u
+.param tia={tva + tlead + tw + 100n} vamp=0.5m iamp=0.1u
+.func tones(x) {sin(2*pi*1e+06*x + 0.1653) +
++ sin(2*pi*1.5e+06*x + 0.6614) + sin(2*pi*2e+06*x + 1.4881) +
++ sin(2*pi*2.5e+06*x + 2.6456) + sin(2*pi*3e+06*x + 4.1337) +
++ sin(2*pi*3.5e+06*x + 5.9525) + sin(2*pi*4e+06*x + 8.1020) +
++ sin(2*pi*5e+06*x + 10.5822) + sin(2*pi*6e+06*x + 13.3931) +
++ sin(2*pi*7e+06*x + 16.5347) + sin(2*pi*8e+06*x + 20.0070) +
++ sin(2*pi*1e+07*x + 23.8100) + sin(2*pi*1.2e+07*x + 27.9436) +
++ sin(2*pi*1.5e+07*x + 32.4080) + sin(2*pi*2e+07*x + 37.2031) +
++ sin(2*pi*2.5e+07*x + 42.3288) + sin(2*pi*3.2e+07*x + 47.7853) +
++ sin(2*pi*4e+07*x + 53.5724)}
+.csparam tva={tva} tia={tia} tlead={tlead} tw={tw}
 .include benches/common/hold_loop.spice
+
+* break at ctrl, where the CMFB drives the OTA's load gates
+Vmc ctrl mc 0
+Bvc mc ctrlo v = (time >= tva && time < tva + tlead + tw) ? vamp*tones(time - tva) : 0
+Bic 0 nic i = (time >= tia && time < tia + tlead + tw) ? iamp*tones(time - tia) : 0
+Vmic nic ctrlo 0
+Vxp xp xop 0
+Vxn xn xon 0
+
 .control
 set num_threads=1
-if op_error_mv > 5
-  echo "cmloop: the operating point differs from the transient by more than 5 mV; no margin reported"
-else
-  alter @v.xdut.xcore.vtpc[acmag] = 1
-  ac dec 40 10k 10g
-  let v1 = v(xdut.xcore.ctrlo)
-  let i1 = i(v.xdut.xcore.vtpc)
-  set pv = $curplot
-  alter @v.xdut.xcore.vtpc[acmag] = 0
-  alter iinc acmag=1
-  ac dec 40 10k 10g
-  let v2 = v(xdut.xcore.ctrlo)
-  let i2 = i(v.xdut.xcore.vtpc)
-  let tl = -1/(1 - 1/(2*({$pv}.i1*v2 - {$pv}.v1*i2) - {$pv}.v1 - i2))
-  let tmag = mag(tl)
-  let tph = 180/pi*cph(tl)
-  let t0 = tmag[0]
-  meas ac ugf when tmag=1 fall=1
-  meas ac phu find tph at=ugf
-  let pm_deg = 180 + phu
-  let ugf_mhz = ugf/1e6
-  let dc_loop_db = 20*log10(t0)
-  echo "loop_gain_db = $&dc_loop_db"
-  echo "ugf_mhz = $&ugf_mhz"
-  echo "pm_deg = $&pm_deg"
-end
+save v(ctrlo) v(mc) i(vmc) i(vmic)
+let tstart = tva + tlead
+let tstop = tia + tlead + tw
+tran 0.1n $&tstop $&tstart 0.1n
+let vinj = v(mc) - v(ctrlo)
+wrdata loop.txt v(ctrlo) i(vmc) vinj i(vmic)
+
+* plan: window starts, window length, tones in multiples of 1/tw
+setplot new
+let ts_v = const.tva + const.tlead
+let ts_i = const.tia + const.tlead
+compose plan values $&ts_v $&ts_i 2u 2 3 4 5 6 7 8 10 12 14 16 20 24 30 40 50 64 80
+let index = vector(21)
+setscale index
+wrdata plan.txt plan
 .endc
 .end

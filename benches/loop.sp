@@ -1,46 +1,49 @@
-* loop: phase margin of the differential hold-phase loop of the whole macro,
-* with its 2 pF loads, flip-around capacitors, switch resistance and CMFB.
-* Loop broken at the OTA inputs (test points VTPP/VTPN in th_core), Tian's
-* double injection, differential: voltage run (V on both test points, opposite
-* phase), current run (I into both OTA-side nodes, opposite phase).
-*   T = -1/(1 - 1/(2(I1 V2 - V1 I2) - V1 - I2)),  V = v(xop), I = i(VTPP)
-* R1: the DC paths are set from the deck's own transient; the operating point is
-* compared with the transient (op_error_mv) and no margin is reported beyond 5 mV.
-.include top/wireloads.spice
-.include top/clear_hold.spice
+* loop: differential hold-phase loop gain
+
+.param nwarm=8 tramp=0 tclkstop={nwarm*200n + 150n} tva={nwarm*200n + 200n} tlead=100n tw=1u
+.param tia={tva + tlead + tw + 100n} vamp=0.5m iamp=0.2u
+.func tones(x) {sin(2*pi*2e+06*x + 0.0000) + sin(2*pi*4e+06*x + 0.1309) +
++ sin(2*pi*6e+06*x + 0.5236) + sin(2*pi*8e+06*x + 1.1781) +
++ sin(2*pi*1e+07*x + 2.0944) + sin(2*pi*1.3e+07*x + 3.2725) +
++ sin(2*pi*1.6e+07*x + 4.7124) + sin(2*pi*2e+07*x + 6.4141) +
++ sin(2*pi*2.4e+07*x + 8.3776) + sin(2*pi*2.8e+07*x + 10.6029) +
++ sin(2*pi*3.2e+07*x + 13.0900) + sin(2*pi*3.6e+07*x + 15.8389) +
++ sin(2*pi*4e+07*x + 18.8496) + sin(2*pi*4.5e+07*x + 22.1220) +
++ sin(2*pi*5e+07*x + 25.6563) + sin(2*pi*5.6e+07*x + 29.4524) +
++ sin(2*pi*6.3e+07*x + 33.5103) + sin(2*pi*7.1e+07*x + 37.8300) +
++ sin(2*pi*8e+07*x + 42.4115) + sin(2*pi*9e+07*x + 47.2548) +
++ sin(2*pi*1e+08*x + 52.3599) + sin(2*pi*1.25e+08*x + 57.7268) +
++ sin(2*pi*1.6e+08*x + 63.3555) + sin(2*pi*2e+08*x + 69.2459)}
+.csparam tva={tva} tia={tia} tlead={tlead} tw={tw}
 .include benches/common/hold_loop.spice
+
+* break at the OTA inputs, both sides in opposition
+Vmp xp mp 0
+Bvp mp xop v = (time >= tva && time < tva + tlead + tw) ? vamp*tones(time - tva) : 0
+Vmn xn mn 0
+Bvn mn xon v = (time >= tva && time < tva + tlead + tw) ? -vamp*tones(time - tva) : 0
+Bip 0 nip i = (time >= tia && time < tia + tlead + tw) ? iamp*tones(time - tia) : 0
+Vmip nip xop 0
+Bin 0 nin i = (time >= tia && time < tia + tlead + tw) ? -iamp*tones(time - tia) : 0
+Vmin nin xon 0
+Vctrl ctrl ctrlo 0
+
 .control
 set num_threads=1
-if op_error_mv > 5
-  echo "loop: the operating point differs from the transient by more than 5 mV; no margin reported"
-else
-  alter @v.xdut.xcore.vtpp[acmag] = 1
-  alter @v.xdut.xcore.vtpn[acmag] = 1
-  alter @v.xdut.xcore.vtpn[acphase] = 180
-  ac dec 40 10k 10g
-  let v1 = v(xdut.xcore.xop)
-  let i1 = i(v.xdut.xcore.vtpp)
-  set pv = $curplot
-  alter @v.xdut.xcore.vtpp[acmag] = 0
-  alter @v.xdut.xcore.vtpn[acmag] = 0
-  alter iinp acmag=1
-  alter iinn acmag=1
-  alter iinn acphase=180
-  ac dec 40 10k 10g
-  let v2 = v(xdut.xcore.xop)
-  let i2 = i(v.xdut.xcore.vtpp)
-  let tl = -1/(1 - 1/(2*({$pv}.i1*v2 - {$pv}.v1*i2) - {$pv}.v1 - i2))
-  let tmag = mag(tl)
-  let tph = 180/pi*cph(tl)
-  let t0 = tmag[0]
-  meas ac ugf when tmag=1 fall=1
-  meas ac phu find tph at=ugf
-  let pm_deg = 180 + phu
-  let ugf_mhz = ugf/1e6
-  let dc_loop_db = 20*log10(t0)
-  echo "loop_gain_db = $&dc_loop_db"
-  echo "ugf_mhz = $&ugf_mhz"
-  echo "pm_deg = $&pm_deg"
-end
+save v(xop) v(mp) i(vmp) i(vmip)
+let tstart = tva + tlead
+let tstop = tia + tlead + tw
+tran 0.1n $&tstop $&tstart 0.1n
+let vinj = v(mp) - v(xop)
+wrdata loop.txt v(xop) i(vmp) vinj i(vmip)
+
+* plan: window starts, window length, tones in multiples of 1/tw
+setplot new
+let ts_v = const.tva + const.tlead
+let ts_i = const.tia + const.tlead
+compose plan values $&ts_v $&ts_i 1u 2 4 6 8 10 13 16 20 24 28 32 36 40 45 50 56 63 71 80 90 100 125 160 200
+let index = vector(27)
+setscale index
+wrdata plan.txt plan
 .endc
 .end

@@ -1,52 +1,29 @@
-ota_dc: OTA open-loop differential DC gain, unity-gain frequency and phase margin
-* The OTA alone with 2.55 pF per side (C_L,eff of the hold phase). Loops are closed
-* at DC only (review finding R1): a differential servo through 1 GH inductors sets
-* the inputs so that the differential output sits at its target (zero: the output
-* at common mode), and an ideal behavioural common-mode feedback on ctrl holds the
-* output common mode at vdd/2. The AC input reaches the gates through 1 F
-* capacitors. The bench compares its operating point with a short transient of
-* the same circuit (its servo made fast, see below) and refuses to report (exit
-* code 1, no gain_db printed) when they differ by more than 5 mV.
-* Bias voltages come from ideal current sources into diode-connected replicas of
-* the OTA's devices (same L, width and current divided by 4), so that the bench
-* follows the corner. A cascode gate is its replica's Vgs shifted by the Vds that
-* the sink (or load source) below it needs: its Vdsat at tt (from the GP's figures)
-* plus 200 mV (margin, the cascode's body effect and the hot corners' Vdsat). Replica sizes follow the
-* OTA's groups as the geometric program sized them (the GP report, section Sizes).
-.param vod_target = 0
-* supplies: the OTA alone on vdd_ota (its current is idd_ua), references apart
+* ota_dc: OTA open-loop DC gain at the output common mode
+
+* The OTA is biased by the bias block. Its loops are closed at DC only: a
+* differential servo through 1 GH inductors nulls the differential output, and
+* an ideal common-mode loop on ctrl holds the output common mode at vcmo. The
+* AC input reaches the gates through 1 F. The operating point is compared with
+* a transient of the same circuit (servo made fast) and no gain is reported
+* when they differ by more than 5 mV.
+.param vod_target=0
+
+* supplies: the OTA alone on vdd_ota, the bias block and references apart
 Vdd vdd_ota 0 {vdd}
 Vddb vddb 0 {vdd}
-Vcmo vcmo 0 {vdd/2}
-Vcmi vcmi 0 {0.28*vdd}
+Iref vddb iref 10u
+XBIAS iref vbp vbpc vbnc vbn vbd vbcm vcmo vcmi vddb 0 bias
 
-* bias replicas (diode-connected, ideal currents)
-XR0 vbp vbp vddb vddb sky130_fd_pr__pfet_01v8 w=250.00 l=0.52 nf=50 ad=72.5 as=72.5 pd=500.6 ps=500.6
-IR0 vbp 0 2.509e-05
-XR4 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=20.02 l=4.00 nf=5 ad=5.806 as=5.806 pd=40.62 ps=40.62
-IR4 vddb vbn 2.759e-05
-XR10 vbcm vbcm vddb vddb sky130_fd_pr__pfet_01v8 w=37.66 l=3.94 nf=8 ad=10.92 as=10.92 pd=75.9 ps=75.9
-IR10 vbcm 0 1.505e-05
-XR6 dnc dnc 0 0 sky130_fd_pr__nfet_01v8 w=16.87 l=0.75 nf=4 ad=4.892 as=4.892 pd=34.32 ps=34.32
-IR6 vddb dnc 1.505e-05
-XR8 dpc dpc vddb vddb sky130_fd_pr__pfet_01v8 w=17.62 l=0.37 nf=4 ad=5.11 as=5.11 pd=35.82 ps=35.82
-IR8 dpc 0 1.505e-05
-* cascode gates: the replica's Vgs plus the Vds of the device below
-Ebnc vbnc dnc vshn 0 1
-Vshn vshn 0 0.392
-Ebpc vbpc dpc vshp 0 -1
-Vshp vshp 0 0.394
-
-* ideal common-mode feedback: ctrl = vbcm + (output CM - vdd/2), kept inside the
-* rails; a gain of 1 keeps the CM loop (gm10/C_L, about 30 MHz) stable
+* ideal common-mode loop: ctrl = vbcm + (output CM - vcmo), inside the rails
 Bcm ctrl 0 V = min(max(v(vbcm) + ((v(outp)+v(outn))/2 - v(vcmo)), 0), v(vddb))
 
-* DC-only differential servo: the inputs at vcmi -/+ half the output error
+* DC-only differential servo about vcmi
 Bfbp fbp 0 V = v(vcmi) - 0.5*(v(outp)-v(outn)-vod_target)
 Bfbn fbn 0 V = v(vcmi) + 0.5*(v(outp)-v(outn)-vod_target)
 Lfbp inp fbp 1G
 Lfbn inn fbn 1G
-* AC drive through 1 F: open at DC, a short at every AC frequency
+
+* AC drive through 1 F
 Cacp inp acp 1
 Cacn inn acn 1
 Vacp acp 0 dc 0 ac 0.5
@@ -63,28 +40,42 @@ let op_outp = v(outp)
 let op_outn = v(outn)
 let op_foldp = v(foldp)
 let op_foldn = v(foldn)
-echo "op: outp $&op_outp outn $&op_outn foldp $&op_foldp foldn $&op_foldn ctrl $&v(ctrl)"
-* the servo's input difference that nulls the differential output: the OTA's
-* input-referred offset (mismatch runs), in mV
 let input_offset_mv = 1000*(v(inp) - v(inn))
 echo "input_offset_mv = $&input_offset_mv"
-* the transient: the same circuit with its DC servo made fast (1 nH, and the AC
-* coupling 1 fF), so that the servo holds the inputs as it does at DC and the
-* transient settles where the circuit really rests; then both go back for the AC.
+print v(outp) v(outn) v(ctrl) v(vbcm) v(vcmo) v(vcmi) v(foldp) v(foldn) v(vbp) v(vbpc) v(vbnc) v(vbn) v(xota.tail) v(xota.pcp)
+
+* saturation margin Vds - Vdsat of every device, mV
+let sat_xm0 = 1000*(abs(@m.xota.xm0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm0.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_xm1a = 1000*(abs(@m.xota.xm1a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm1a.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_xm1b = 1000*(abs(@m.xota.xm1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm1b.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_xm4a = 1000*(abs(@m.xota.xm4a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm4a.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_xm4b = 1000*(abs(@m.xota.xm4b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm4b.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_xm6a = 1000*(abs(@m.xota.xm6a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm6a.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_xm6b = 1000*(abs(@m.xota.xm6b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm6b.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_xm8a = 1000*(abs(@m.xota.xm8a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm8a.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_xm8b = 1000*(abs(@m.xota.xm8b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm8b.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_xm10a = 1000*(abs(@m.xota.xm10a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm10a.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_xm10b = 1000*(abs(@m.xota.xm10b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm10b.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_xm10ca = 1000*(abs(@m.xota.xm10ca.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm10ca.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_xm10cb = 1000*(abs(@m.xota.xm10cb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm10cb.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat = vector(13)
+compose sat values $&sat_xm0 $&sat_xm1a $&sat_xm1b $&sat_xm4a $&sat_xm4b $&sat_xm6a $&sat_xm6b $&sat_xm8a $&sat_xm8b $&sat_xm10a $&sat_xm10b $&sat_xm10ca $&sat_xm10cb
+let sat_min_mv = vecmin(sat)
+let tail_margin_mv = sat_xm0
+echo "sat_mv: xm0 xm1a xm1b xm4a xm4b xm6a xm6b xm8a xm8b xm10a xm10b xm10ca xm10cb"
+print sat
+echo "tail_margin_mv = $&tail_margin_mv"
+echo "sat_min_mv = $&sat_min_mv"
+
+* transient with the servo made fast: where the circuit really rests
 alter lfbp = 1e-9
 alter lfbn = 1e-9
 alter cacp = 1e-15
 alter cacn = 1e-15
 tran 0.2n 200n
 let np = length(v(outp)) - 1
-let e1 = abs(v(outp)[np] - op1.op_outp)
-let e2 = abs(v(outn)[np] - op1.op_outn)
-let e3 = abs(v(foldp)[np] - op1.op_foldp)
-let e4 = abs(v(foldn)[np] - op1.op_foldn)
-* largest of the four differences, max(a, b) = (a + b + |a - b|)/2
-let m12 = (e1 + e2 + abs(e1 - e2))/2
-let m34 = (e3 + e4 + abs(e3 - e4))/2
-let op_error_mv = 1000*(m12 + m34 + abs(m12 - m34))/2
+compose errs values abs(v(outp)[np] - op1.op_outp) abs(v(outn)[np] - op1.op_outn) abs(v(foldp)[np] - op1.op_foldp) abs(v(foldn)[np] - op1.op_foldn)
+let op_error_mv = 1000*vecmax(errs)
 meas tran idd_avg avg i(vdd) from=100n to=200n
 let idd_ua = -1e6*idd_avg
 echo "op_error_mv = $&op_error_mv"
@@ -93,6 +84,8 @@ if op_error_mv > 5
   echo "error: the operating point differs from the transient by more than 5 mV; gain not reported"
   quit 1
 end
+
+* open-loop AC
 alter lfbp = 1e9
 alter lfbn = 1e9
 alter cacp = 1

@@ -8,27 +8,32 @@ sign-magnitude code of the trim DAC:
     s = 0 (pins 00000 or 10000) adds no current: the untrimmed state
 
 The offset is monotonic in s, with a slope whose sign the procedure does not
-assume (the part may be wired with its inputs reversed):
+assume (the part may be wired with its inputs reversed). A reading taken
+"settled" is repeated at the same code until two successive readings agree
+within SETTLE_MV; the last one counts:
 
- 1. read s = 0 (the untrimmed offset) and both ends s = -15, +15;
+ 1. read s = 0 (the untrimmed offset) and both ends s = -15, +15, the ends
+    settled;
     no sign change between the ends: the offset is beyond the DAC's range and
     is reported as such, never as trimmed;
  2. bisect the bracket [-15, 15] on the sign of the reading until its ends are
     adjacent codes;
- 3. read c-1, c, c+1 around the better end c and keep the smallest |offset|;
-    a tie goes to the code of smaller magnitude (less DAC current), then to
-    the lower code;
+ 3. read c-1, c, c+1 around the better end c, settled, and keep the smallest
+    |offset|; a tie goes to the code of smaller magnitude (less DAC current),
+    then to the lower code;
  4. the trim step is the largest change of the offset for one code step next
-    to the chosen code.
+    to the chosen code;
+ 5. read the chosen code again, settled: that is the reported offset.
 
-A reading that is not a finite number stops the procedure with TrimError and
-no code is chosen. A reading at a code already read is taken again only when
-the part is asked again (`fresh=True` for the final neighbours).
+A reading that is not a finite number, or one that does not settle within
+SETTLE_READS readings, stops the procedure with TrimError and no code is chosen.
 """
 import math
 from dataclasses import dataclass, field
 
 FULL_SCALE = 15
+SETTLE_MV = 0.05      # two successive readings this close count as settled
+SETTLE_READS = 8      # readings at one code before a reading is called unsettled
 
 
 class TrimError(RuntimeError):
@@ -68,8 +73,9 @@ def _sign(v):
     return (v > 0) - (v < 0)
 
 
-def trim(read, full_scale=FULL_SCALE):
-    """Run the procedure; read(s) returns the offset (mV) at signed code s."""
+def trim(read, full_scale=FULL_SCALE, settle_mv=SETTLE_MV, settle_reads=SETTLE_READS):
+    """Run the procedure; read(s) returns the offset (mV) at signed code s, one
+    clock period after the previous reading."""
     readings = {}
     count = [0]
 
@@ -85,12 +91,22 @@ def trim(read, full_scale=FULL_SCALE):
         readings[s] = v
         return v
 
+    def settled(s):
+        last = take(s)
+        for _ in range(settle_reads - 1):
+            value = take(s)
+            if abs(value - last) <= settle_mv:
+                return value
+            last = value
+        raise TrimError(f"the reading at code {s:+d} does not settle within {settle_mv} mV "
+                        f"in {settle_reads} readings; no code chosen")
+
     def get(s):
         return readings[s] if s in readings else take(s)
 
     untrimmed = take(0)
     lo, hi = -full_scale, full_scale
-    f_lo, f_hi = take(lo), take(hi)
+    f_lo, f_hi = settled(lo), settled(hi)
     if f_lo == f_hi:
         raise TrimError("the trim code does not move the offset; no code chosen")
     if _sign(f_lo) == _sign(f_hi) and _sign(f_lo) != 0:
@@ -112,8 +128,12 @@ def trim(read, full_scale=FULL_SCALE):
     c = lo if abs(readings[lo]) <= abs(readings[hi]) else hi
     around = [s for s in (c - 1, c, c + 1) if -full_scale <= s <= full_scale]
     for s in around:
-        take(s)
+        settled(s)
     best = min(around, key=lambda s: (abs(readings[s]), abs(s), s))
     neighbours = [s for s in (best - 1, best + 1) if -full_scale <= s <= full_scale]
-    step = max(abs(get(s) - readings[best]) for s in neighbours)
-    return TrimResult(best, readings[best], untrimmed, step, True, dict(readings), count[0])
+    for s in neighbours:
+        if s not in around:
+            settled(s)
+    step = max(abs(readings[s] - readings[best]) for s in neighbours)
+    offset = settled(best)
+    return TrimResult(best, offset, untrimmed, step, True, dict(readings), count[0])

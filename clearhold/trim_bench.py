@@ -30,27 +30,24 @@ NWARM = 10             # periods before the first reading (start-up from the op:
                        # the common mode and the references settle in ~10)
 PER_CODE = 1           # periods from a code change to its reading
 NTEMP = 8              # periods of each temperature transient
-MAX_PERIODS = 40       # budget a sample (design review R7)
+MAX_PERIODS = 50       # budget a sample, the two temperature runs included
 
-DECK = """* trim bench: the whole macro with its inputs shorted to the common mode
+DECK = """* trim bench: the macro with its inputs shorted to the common mode
+
+.param tclkstop=1 tramp=0
 .include {header}
 .include {netlist}
+.include {root}/blocks/clkgen.spice
 .include {root}/top/wireloads.spice
 .include {root}/top/clear_hold.spice
-Vdd vdd 0 {{vdd}}
-Iref vdd iref 10u
-Vclk clk 0 pulse(0 {{vdd}} 0 1n 1n 99n 200n)
-Ecm cm 0 vdd 0 0.5
-Rsp cm vinp 50
-Rsn cm vinn 50
-Vt4 t4 0 dc 0
-Vt3 t3 0 dc 0
-Vt2 t2 0 dc 0
-Vt1 t1 0 dc 0
-Vt0 t0 0 dc 0
+.include {root}/benches/common/stimulus.spice
+
+* both inputs at the common mode
+Esp sp 0 vdd 0 0.5
+Esn sn 0 vdd 0 0.5
+
 XDUT vinp vinn outp outn clk iref t4 t3 t2 t1 t0 vdd 0 clear_hold
-CLP outp 0 2p
-CLN outn 0 2p
+
 .tran 0.2n {tstop} 0 0.5n
 .end
 """

@@ -1,7 +1,7 @@
 """make gp: sweeps, fits, the sequential geometric program, ngspice check, report.
 
 Writes build/gp/ (sweeps, solution.json, the sized OTA netlist, the check decks
-and their logs) and docs/gp-report.md.
+and their logs) and doc/gp-report.md.
 
 The program is solved with global fits first, then again with fits weighted
 around the last solution (a local monomial of each group's own operating point)
@@ -19,7 +19,7 @@ from . import devices as D, netlist as N, ota
 from .solver import Problem, Infeasible
 
 OUT = os.path.join("build", "gp")
-REPORT = os.path.join("docs", "gp-report.md")
+REPORT = os.path.join("doc", "gp-report.md")
 ROUNDS = 8            # local refits
 WIDTH = 0.6           # Gaussian width of a local fit, natural-log units
 TRUST = (1.6, 1.6, 1.4, 1.3, 1.2, 1.15, 1.1, 1.1)
@@ -156,8 +156,9 @@ def main():
     m_refit = margins(refit, x)
 
     sizes, currents = {}, {}
+    ratios = N.source_ratios(x)
     for g in ota.GROUPS:
-        sizes[g] = N.round_device(x["W" + g[1:]], x["L" + g[1:]])
+        sizes[g] = N.round_device(x["W" + g[1:]], x["L" + g[1:]], ratios.get(g, 1))
         currents[g] = ota.current(g).value(x)
     vdds = {c: D.CORNERS[c]["vdd"] for c in D.CORNERS}
     pred = {c: ota.predict(refit, c, vdds[c], x) for c in D.CORNERS}
@@ -173,6 +174,7 @@ def main():
         units=dict(w="um", l="um", i="A"),
         groups={g: dict(role=ota.ROLE[g], type=N.TYPE[g], w=sizes[g]["w"], l=sizes[g]["l"],
                         nf=sizes[g]["nf"], w_finger=sizes[g]["wf"],
+                        bias_ratio=sizes[g]["ratio"], replica_nf=sizes[g]["replica_nf"],
                         w_gp=x["W" + g[1:]], l_gp=x["L" + g[1:]], i=currents[g],
                         w_over_l=sizes[g]["w"] / sizes[g]["l"],
                         i_per_w_over_l=currents[g] / (sizes[g]["w"] / sizes[g]["l"]))

@@ -6,6 +6,8 @@ ota_dc bench, with its bias replicas sized from the solution.
 """
 import math
 
+from . import ota
+
 FINGER_W = 5.0        # um, widest finger (the kit's bins; the sweeps use the same)
 REPLICA_K = 4         # bias replicas: width and current divided by this
 CASCODE_N = 5         # cascode gate diodes: W/L divided by this again (~2.2 Vov)
@@ -23,11 +25,28 @@ TYPE = {"M0": "p", "M1": "p", "M4": "n", "M6": "n", "M8": "p", "M10": "p"}
 MODEL = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
 
 
-def round_device(w, l):
-    """Fingers of at most FINGER_W, finger width and L on a 0.01 um grid."""
-    nf = max(1, math.ceil(w / FINGER_W - 1e-9))
+BIAS_UNIT = 10e-6     # A, the bias block's current in each replica leg
+
+
+def round_device(w, l, ratio=1):
+    """Fingers of at most FINGER_W, finger width and L on a 0.01 um grid; the
+    finger count is a whole multiple of ratio, so that a replica of nf/ratio
+    fingers of the same width carries the device's current over ratio."""
+    unit = max(1, math.ceil(w / (ratio * FINGER_W) - 1e-9))
+    nf = ratio * unit
     wf = max(0.42, round(w / nf, 2))
-    return dict(nf=nf, wf=wf, w=round(nf * wf, 2), l=max(0.15, round(l, 2)))
+    return dict(nf=nf, wf=wf, w=round(nf * wf, 2), l=max(0.15, round(l, 2)),
+                ratio=ratio, replica_nf=unit)
+
+
+def source_ratios(x):
+    """Whole current ratios of the bias unit: tail, sinks, loads and the
+    cascodes of the load branch, with sink = tail/2 + load exactly, so that the
+    bias block's replicas balance the folded branches and sit at the OTA's own
+    drain levels."""
+    half_tail = max(1, round(x["I1"] / BIAS_UNIT))
+    load = max(1, round(x["Ic"] / BIAS_UNIT))
+    return {"M0": 2 * half_tail, "M4": half_tail + load, "M6": load, "M8": load, "M10": load}
 
 
 def mos(name, d, g, s, b, typ, w, l, nf=1):
@@ -101,7 +120,7 @@ BENCH_BODY = """.param vod_target = {vod}
 Vdd vdd_ota 0 {{vdd}}
 Vddb vddb 0 {{vdd}}
 Vcmo vcmo 0 {{vdd/2}}
-Vcmi vcmi 0 {{0.28*vdd}}
+Vcmi vcmi 0 {{{vcmi}*vdd}}
 
 * bias replicas (diode-connected, ideal currents)
 {replicas}
@@ -196,5 +215,6 @@ def probe_lines():
 
 
 def bench_text(sizes, currents, shifts, vod=0.0, probes=False):
-    return BENCH_HEAD + BENCH_BODY.format(vod=f"{vod:g}", replicas=replicas(sizes, currents, shifts),
+    return BENCH_HEAD + BENCH_BODY.format(vod=f"{vod:g}", vcmi=f"{ota.VCMI:g}",
+                                          replicas=replicas(sizes, currents, shifts),
                                           probes=probe_lines() if probes else "")

@@ -9,6 +9,8 @@ current I4 (A). The tail carries 2*I1. Every constraint is replicated at each
 corner's device fits.
 """
 import math
+import os
+import re
 
 from .expr import Monomial, var
 
@@ -21,14 +23,16 @@ ROLE = {"M0": "tail", "M1": "input pair", "M4": "NMOS sinks", "M6": "NMOS cascod
 # fixed figures of the specification and the architecture
 CS = 1e-12            # sampling capacitor per side, F
 CL = 2e-12            # next stage per side, F (also C_L,min of the PM bound)
-C_CMFB = 0.1e-12      # CMFB capacitors on each output, F
+MIM_F_PER_UM2 = 2e-15  # cap_mim_m3_1 at tt, on (w + 0.15 um)(l + 0.15 um)
+CMFB_NETLIST = os.path.join(os.path.dirname(__file__), "..", "..", "blocks", "cmfb.spice")
+CMFB_HOLD_CAPS = ("XCCP", "XCRP")    # on outp in hold: Cc, and Cr through its p2 switch
 C_X = 30e-15          # x plate: vcmi switch, flip wiring, top-plate parasitic, F
 C_OUTW = 10e-15       # output wiring inside the OTA, F
 C_FOLDW = 20e-15      # folding-node wiring, F
 DAC_FRAC = 0.15       # trim DAC share of the folding node capacitance
 C_PCASW = 10e-15      # PMOS cascode source node wiring, F
 F_MIN = 22.4e6        # closed-loop bandwidth at the slowest corner, Hz
-PM_DEG = 70.0         # phase-margin target of the GP
+PM_DEG = 67.0         # phase-margin target of the GP
 SR = 40e6             # slew rate, V/s
 NEF_MAX = 3.0
 MARGIN = 0.075        # V of Vds above Vdsat for each device of the signal path: at
@@ -36,10 +40,9 @@ MARGIN = 0.075        # V of Vds above Vdsat for each device of the signal path:
                       # ss_hot (the held output's third harmonic, review finding R2);
                       # 0.1 V is infeasible (phase one: the swing at ss_hot against
                       # the NEF at ff_hot, the sinks' gm/Id pulled both ways)
-TAIL_MARGIN = 0.04    # V for the tail, which carries no signal; 0.05 V is infeasible
-                      # by 0.2 % (phase one: the tail's headroom at ss_cold, vcmi = 0.28 vdd)
+TAIL_MARGIN = 0.05    # V for the tail, which carries no signal
 SWING = 0.3           # V per side around vcmo
-VCMI = 0.28           # input common mode as a fraction of vdd
+VCMI = 0.22           # input common mode as a fraction of vdd
 # The architecture's gain budget is 66 dB at tt and 64 dB at every corner; the
 # program keeps it: asking 1 dB more everywhere is infeasible (phase one names the
 # tail's headroom at ss_cold, the slew, the gain at ff_hot and the PM at ss_cold).
@@ -49,6 +52,29 @@ STARVE = 1.2         # Ic / I1 at least: the cascodes keep current with all the 
 SOURCE_DV = 0.5       # V, Vds difference between a current source and its bias replica
 SOURCE_ERR = 0.1      # largest relative current change over SOURCE_DV
 W_MIN, L_MIN, W_MAX, L_MAX = 0.42, 0.15, 1000.0, 4.0
+# The load sources' gate is shared with the CMFB's ctrl node: their gate area
+# divides the CMFB's capacitors, so their length is held shorter.
+L_MAX_GROUP = {"M10": 2.0}
+
+
+def cmfb_load(path=CMFB_NETLIST):
+    """Capacitance that the CMFB puts on one output in hold, from its netlist, F."""
+    total, found = 0.0, set()
+    with open(path) as f:
+        for line in f:
+            words = line.split()
+            if not words or words[0] not in CMFB_HOLD_CAPS:
+                continue
+            size = dict(re.findall(r"\b([wl])=([0-9.]+)", line))
+            total += MIM_F_PER_UM2 * (float(size["w"]) + 0.15) * (float(size["l"]) + 0.15)
+            found.add(words[0])
+    missing = set(CMFB_HOLD_CAPS) - found
+    if missing:
+        raise ValueError(f"{path}: no capacitor {', '.join(sorted(missing))}")
+    return total
+
+
+C_CMFB = cmfb_load()
 
 
 def current(g):
@@ -109,7 +135,7 @@ def constraints(fits, corners, trust=None):
     for g in GROUPS:
         W, L = var(f"W{g[1:]}"), var(f"L{g[1:]}")
         out += [(f"W{g[1:]} >= {W_MIN} um", W_MIN / W), (f"L{g[1:]} >= {L_MIN} um", L_MIN / L),
-                (f"W{g[1:]} <= {W_MAX:g} um", W / W_MAX), (f"L{g[1:]} <= {L_MAX:g} um", L / L_MAX)]
+                (f"W{g[1:]} <= {W_MAX:g} um", W / W_MAX), (f"L{g[1:]} <= {L_MAX_GROUP.get(g, L_MAX):g} um", L / L_MAX_GROUP.get(g, L_MAX))]
     out.append(("sink current >= I1 + Ic", (I1 + Ic) / I4))
     out.append((f"fold branch not starved in slew: Ic >= {STARVE:g} I1", STARVE * I1 / Ic))
     for c, vdd in corners.items():

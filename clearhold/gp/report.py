@@ -1,4 +1,4 @@
-"""docs/gp-report.md from a solution, its fits and its ngspice check."""
+"""doc/gp-report.md from a solution, its fits and its ngspice check."""
 from . import devices as D, ota
 
 

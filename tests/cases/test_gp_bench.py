@@ -10,6 +10,7 @@ from clearhold import kit
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 BENCH = os.path.join(ROOT, "benches", "ota_dc.sp")
 OTA = os.path.join(ROOT, "blocks", "ota.spice")
+BIAS = os.path.join(ROOT, "blocks", "bias.spice")
 RUN = os.path.join(ROOT, "build", "gp", "test_bench")
 
 
@@ -19,7 +20,7 @@ def run(text, name):
     title, body = text.split("\n", 1)
     deck = os.path.join(RUN, name + ".sp")
     with open(deck, "w") as f:
-        f.write(title + "\n" + kit.header("tt") + open(OTA).read() + body)
+        f.write(title + "\n" + kit.header("tt") + open(OTA).read() + open(BIAS).read() + body)
     p = subprocess.run(["ngspice", "-b", deck], cwd=RUN, capture_output=True, text=True)
     return p.returncode, p.stdout + p.stderr
 

@@ -32,7 +32,53 @@ def test_known_answer():
     assert r.offset_mv == pytest.approx(-0.4)
     assert r.untrimmed_mv == pytest.approx(5.0)
     assert r.step_mv == pytest.approx(0.9)
-    assert r.reads <= 12
+    # a part that settles at once needs two readings at each settled code
+    assert r.reads <= 17
+
+
+def slow_part(offset_mv, step_mv=0.9, sign=-1, remain=0.2, kick_mv=0.0):
+    """A part whose reading moves only part of the way to its new value at each
+    read after a code change (it keeps `remain` of its error each period), and
+    that overshoots by kick_mv at a code change, decaying the same way."""
+    state = {"value": offset_mv, "kick": 0.0, "code": 0}
+
+    def read(s):
+        target = offset_mv + sign * step_mv * s
+        if s != state["code"]:
+            state["kick"], state["code"] = kick_mv, s
+        state["value"] = target + remain * (state["value"] - target)
+        reading = state["value"] + state["kick"]
+        state["kick"] *= remain
+        return reading
+    return read
+
+
+def test_slow_part_reads_settled():
+    # 13.0 mV untrimmed: the end -15 reads +26.5 settled but +18.6 one read
+    # after code 0; the chosen code and its reported reading must be settled
+    r = trim(slow_part(13.0, remain=0.2))
+    assert r.trimmed and r.code == 14
+    assert r.offset_mv == pytest.approx(13.0 - 0.9 * 14, abs=0.05)
+    assert r.step_mv == pytest.approx(0.9, abs=0.1)
+
+
+def test_overshoot_beyond_range_is_reported_so():
+    # -14.0 mV untrimmed, range 13.5 mV: code -15 settles at -0.5 mV, but its
+    # first reading overshoots to +0.8 mV; read once, the part would pass as
+    # trimmed
+    r = trim(slow_part(-14.0, remain=0.2, kick_mv=4.0))
+    assert not r.trimmed and r.code == -15
+    assert r.offset_mv == pytest.approx(-0.5, abs=0.05)
+
+
+def test_part_that_never_settles_fails():
+    flip = {"n": 0}
+
+    def read(s):
+        flip["n"] += 1
+        return 1.0 + 0.9 * s + (0.2 if flip["n"] % 2 else -0.2)
+    with pytest.raises(TrimError, match="does not settle"):
+        trim(read)
 
 
 def test_reversed_inputs():
