@@ -2,9 +2,9 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup gp layout test check signoff sfdr crossings clean
+.PHONY: all setup gp layout extract test check signoff sfdr crossings clean
 
-all: gp
+all: gp layout extract
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -20,6 +20,11 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/th_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -30 build/layout/magic.log; exit 1; }
 	@test -s build/layout/th_core.gds || { echo "layout: build/layout/th_core.gds was not written"; tail -30 build/layout/magic.log; exit 1; }
 
+# th_core's C-only extraction by signoff, with each transistor's fingers joined
+extract: layout
+	signoff extract signoff/th_core.toml th_core > build/layout/extract.log 2>&1 || { tail -20 build/layout/extract.log; exit 1; }
+	$(PYTHON) layout/merge.py build/extracted/th_core.spice build/extracted/th_core_merged.spice
+
 test: all
 	$(PYTHON) -m pytest -q tests/cases
 
@@ -31,6 +36,10 @@ sfdr: all
 signoff: all
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+# Block benches at the crossings of the ranges, outside CI: doc/crossings.md
+crossings: all
+	$(PYTHON) -m clearhold.crossings
 
 check: test signoff
 

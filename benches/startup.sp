@@ -31,6 +31,9 @@ while k < nper
   meas tran hn find v(outn) at=$&tk
   let dm[k] = hp - hn
   let cm[k] = (hp + hn)/2
+  let hdm = hp - hn
+  let hcm = (hp + hn)/2
+  echo "period $&k held $&hdm cm $&hcm"
   let k = k + 1
 end
 

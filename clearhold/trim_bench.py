@@ -26,10 +26,10 @@ from clearhold.trim import TrimError, pins, trim
 
 TCLK = 200e-9          # 5 MS/s
 T_READ = 190.5e-9      # read point in a period: 90 ns after the hold edge
-NWARM = 10             # periods before the first reading (start-up from the op:
+NWARM = 7              # periods before the first reading (start-up from the op:
                        # the common mode and the references settle in ~10)
 PER_CODE = 1           # periods from a code change to its reading
-NTEMP = 8              # periods of each temperature transient
+NTEMP = 6              # periods of each temperature transient
 MAX_PERIODS = 50       # budget a sample, the two temperature runs included
 
 DECK = """* trim bench: the macro with its inputs shorted to the common mode
@@ -76,7 +76,9 @@ class Part:
             raise TrimError(f"the search needs more than {MAX_PERIODS} periods")
         self.s.run_to(self.period * TCLK + T_READ, first=not self.started)
         self.started = True
-        return 1e3 * (self.s.last("v(outp)") - self.s.last("v(outn)"))
+        value = 1e3 * (self.s.last("v(outp)") - self.s.last("v(outn)"))
+        print(f"read period {self.period:2d} code {code:+3d} {value:+.4f} mV", flush=True)
+        return value
 
     def read_at_temp(self, temp):
         """A short transient at another temperature with the present code."""

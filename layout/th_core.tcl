@@ -288,12 +288,31 @@ proc ctrk {net y} {
 }
 proc ctrk_paint {} {
     global TRK TX
+    set spans {}
     foreach i [array names TX] {
         if {[llength $TX($i)] == 0} continue
         set xs [lsort -real $TX($i)]
         lassign [lindex $TRK $i] net y
-        hw m2 $y [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}] 0.4
+        set x1 [expr {[lindex $xs 0] - 0.3}]; set x2 [expr {[lindex $xs end] + 0.3}]
+        foreach sp $spans {
+            lassign $sp n2 y2 a2 b2
+            if {$n2 ne $net && abs($y2 - $y) < 0.01 && $x1 < $b2 + 0.5 && $x2 > $a2 - 0.5} {
+                error "channel tracks $net and $n2 meet at y $y"
+            }
+        }
+        lappend spans [list $net $y $x1 $x2]
+        hw m2 $y $x1 $x2 0.4
     }
+}
+# a channel: groups of nets, one y per group (a p/n pair shares its y, one
+# net each side of the axis); sets arr(net) = y, returns the next free y
+proc chan {arr y groups} {
+    upvar $arr A
+    foreach g $groups {
+        foreach n $g { set A($n) $y; ctrk $n $y }
+        set y [expr {$y + 0.7}]
+    }
+    return $y
 }
 # a pin on a channel track
 proc cport {name y x} {
@@ -343,7 +362,7 @@ proc port {name x y} { label_at $name m2 $x $y }
 # A row of devices of one size: pieces {nf D S G} abutted by their guard
 # rings, sources and drains on tracks over the diffusion (sdnets, bulk tap
 # on net bulk), gates on tracks above. Tracks run from xa to xb.
-proc mosrow {kind w l pieces x0 yb sdnets gnets bulk xa xb} {
+proc mosrow {kind w l pieces x0 yb sdnets gnets bulk xa xb {gshort 0}} {
     set H [ringh $kind $w]
     set yr [expr {$yb + $H / 2.0}]
     set x $x0
@@ -365,7 +384,11 @@ proc mosrow {kind w l pieces x0 yb sdnets gnets bulk xa xb} {
     }
     set ry2 [dict get $m0 ry2]
     set i 0
-    foreach net $gnets { set G($net) [r5 [expr {$ry2 + 0.6 + $i * 0.6}]]; incr i }
+    # a gate net of - leaves its slot empty
+    foreach net $gnets {
+        if {$net ne "-"} { set G($net) [r5 [expr {$ry2 + 0.6 + $i * 0.6}]] }
+        incr i
+    }
     foreach e $ms {
         lassign $e m d s g
         set k 0
@@ -378,8 +401,11 @@ proc mosrow {kind w l pieces x0 yb sdnets gnets bulk xa xb} {
     ringtap [lindex $ms 0 0] l $Y($bulk)
     ringtap [lindex $ms end 0] r $Y($bulk)
     foreach net $sdnets { trk $net $Y($net) $xa $xb }
-    foreach net $gnets { trk $net $G($net) $xa $xb 0.32 }
-    return [dict create x1 [dict get $m0 rx1] x2 [dict get [lindex $ms end 0] rx2] \
+    # gshort: gate tracks only over the row
+    set rx1 [dict get $m0 rx1]; set rx2 [dict get [lindex $ms end 0] rx2]
+    if {$gshort} { set ga [expr {$rx1 - 0.5}]; set gb [expr {$rx2 + 0.5}] } else { set ga $xa; set gb $xb }
+    foreach net [array names G] { trk $net $G($net) $ga $gb 0.32 }
+    return [dict create x1 $rx1 x2 $rx2 ga $ga gb $gb \
         ytop [expr {$G([lindex $gnets end]) + 0.4}] yr $yr sd [array get Y] g [array get G]]
 }
 proc rowwidth {l pieces} {
@@ -431,16 +457,17 @@ proc ota_draw {xc yb xa xb} {
     set fw [c01 [expr {$w / $nf}]]
     lappend rows [list p $fw $l [list [list 2 tail tail tail] [list $q1 foldn tail xon] \
         [list $q1 foldp tail xop] [list $q2 foldp tail xop] [list $q2 foldn tail xon] \
-        [list 2 tail tail tail]] {foldn tail foldp} {xon xop tail} tail]
+        [list 2 tail tail tail]] {foldn tail foldp} {xop xon - tail} tail 1]
     set y $yb
     set out {}
     set i 0
     foreach r $rows {
-        lassign $r kind w l pieces sdn gn bulk
+        lassign $r kind w l pieces sdn gn bulk gs
+        if {$gs eq ""} { set gs 0 }
         set rw [rowwidth $l $pieces]
         # the M1 well keeps 1.3 um from the other wells
         if {$i == 7} { set y [expr {$y + 1.0}] }
-        set d [mosrow $kind $w $l $pieces [expr {$xc - $rw / 2.0}] $y $sdn $gn $bulk $xa $xb]
+        set d [mosrow $kind $w $l $pieces [expr {$xc - $rw / 2.0}] $y $sdn $gn $bulk $xa $xb $gs]
         lappend out $d
         set y [expr {[dict get $d ytop] + 1.0}]
         incr i
@@ -612,9 +639,21 @@ set XPV 2.6
 set X0 0.4
 set XE 700.0
 
+# Row A' (16 cells, the widest row) sets the axis XC; every row is centred on
+# it, p left, n right
+set GAPA 4.0
+set rowa {XS1P bootsw1 XS3P bootsw1 XS2P bootsw1 XS4P refsw1 XS5P bootsw1 XS7P bootsw1
+    XS6P bootsw1 XS8P refsw1 XS8N refsw1 XS6N bootsw1 XS7N bootsw1 XS5N bootsw1
+    XS4N refsw1 XS2N bootsw1 XS3N bootsw1 XS1N bootsw1}
+set wA [expr {-$GAPA}]
+foreach {i c} $rowa { set wA [expr {$wA + $BS($c,W) + $GAPA}] }
+set XA0 9.0
+set XC [r5 [expr {$XA0 + $wA / 2.0}]]
+proc mir {x} { global XC; return [expr {2.0 * $XC - $x}] }
+
 # OTA at the bottom
-set XOC 90.0
-lassign [ota_draw $XOC 1.0 -30.0 212.0] orows yOT
+set XOC $XC
+lassign [ota_draw $XOC 1.0 [expr {$XC - 121.0}] [expr {$XC + 121.0}]] orows yOT
 # OTA columns: per net, left and right of the rows
 set ocols {vss 5 vdd 6 tail 7 foldp 8 foldn 9 outp 10 outn 11 pcp 12 pcn 13 vbp 14 vbcm 15 ctrlo 16}
 foreach {n x} $ocols {
@@ -623,44 +662,43 @@ foreach {n x} $ocols {
 }
 foreach {n dx} {tail -2 vdd -1 tail 2 vdd 1 pcp -5 pcn 5} { colspan $n [expr {$XOC + $dx}] 0 $yOT }
 
-# channel between the OTA and row B
 set y [expr {$yOT + 0.6}]
 set y [expr {$y + 1.0}]
 set yB0 [expr {$y + 0.8}]
 
-# Row B: top-plate switches, sampling array, CMFB capacitors
-set AX0 24.0
+# Row B: sampling array on the axis, top-plate switches beside it, CMFB capacitors
+set hxu [expr {$CS_UNIT / 2.0 + 0.93}]
+set AX0 [expr {$XC - (6 * (2 * $hxu + 1.6) - 1.6) / 2.0}]
 sampcap_draw $AX0 $yB0
 set ytopB $SC(top)
 # channel between row B and row A'
 set y [expr {$ytopB + 2.4}]
-foreach n {vss vdd ap an outp outn vcmo vbcm rop ron rcp rcn ropb ronb rcpb rcnb ctrl ctrlo} {
-    set CA($n) $y; ctrk $n $y; set y [expr {$y + 0.7}]
-}
+set y [chan CA $y {vss {outp outn} vdd {ap an} vcmo vbcm {rop ron} {rcp rcn} {ropb ronb} {rcpb rcnb} ctrl ctrlo}]
 set yAp0 [expr {$y + 0.3}]
 
-# Top-plate switches to vcmi, left of the array
+# Top-plate switches to vcmi: xp's left of the array, xn's its mirror image
 set yM [expr {$SC(row0) - 2.0}]
-set m1 [mos n $W_MCM $L_MCM 1 [expr {$AX0 - 12.0}] $yM]
-set m2 [mos n $W_MCM $L_MCM 1 [expr {$AX0 - 12.0 + [ringw $L_MCM 1]}] $yM]
-set sy1 [dict get $m1 sy1]
-foreach {n k} {xp 0 vcmi 1 xn 2 vss 3} { set YM($n) [r5 [expr {$sy1 + 0.45 + $k * 1.03}]] }
-v1 [lindex [dict get $m1 st] 0] $YM(xp); v1 [lindex [dict get $m1 st] 1] $YM(vcmi)
-v1 [lindex [dict get $m2 st] 0] $YM(xn); v1 [lindex [dict get $m2 st] 1] $YM(vcmi)
-set yg [expr {[dict get $m1 ry2] + 0.6}]
-gate $m1 $yg; gate $m2 $yg
-ringtap $m1 l $YM(vss); ringtap $m2 r $YM(vss)
-set xmr [expr {[dict get $m2 rx2] + 0.6}]
-trk xp $YM(xp) $X0 [expr {$SC(xl) + 0.5}]
+set xml [expr {$AX0 - 10.0}]
+set ml [mos n $W_MCM $L_MCM 1 $xml $yM]
+set mr [mos n $W_MCM $L_MCM 1 [mir $xml] $yM]
+set sy1 [dict get $ml sy1]
+foreach {n k} {x 0 vcmi 1 vss 2} { set YM($n) [r5 [expr {$sy1 + 0.45 + $k * 1.03}]] }
+v1 [lindex [dict get $ml st] 1] $YM(x); v1 [lindex [dict get $ml st] 0] $YM(vcmi)
+v1 [lindex [dict get $mr st] 0] $YM(x); v1 [lindex [dict get $mr st] 1] $YM(vcmi)
+set yg [expr {[dict get $ml ry2] + 0.6}]
+gate $ml $yg; gate $mr $yg
+ringtap $ml l $YM(vss); ringtap $mr r $YM(vss)
+set xmr [expr {[dict get $mr rx2] + 0.6}]
+trk xp $YM(x) [expr {[lindex [dict get $ml st] 1] - 0.3}] [expr {$SC(xl) + 0.5}]
+trk xn $YM(x) [expr {$SC(xr) - 0.5}] [expr {[lindex [dict get $mr st] 0] + 0.3}]
 trk vcmi $YM(vcmi) $X0 $xmr
-trk xn $YM(xn) $X0 [expr {$SC(xr) + 0.5}]
 trk vss $YM(vss) $X0 $xmr
 trk p1e $yg $X0 $xmr 0.32
 # top plates: metal5 columns at the array's sides, down to the switch tracks
-vw m5 $SC(xl) $YM(xp) [expr {$SC(xp,2) + 0.8}] 1.6
-stack25 $SC(xl) $YM(xp)
-vw m5 $SC(xr) $YM(xn) [expr {$SC(xn,2) + 0.8}] 1.6
-stack25 $SC(xr) $YM(xn)
+vw m5 $SC(xl) $YM(x) [expr {$SC(xp,2) + 0.8}] 1.6
+stack25 $SC(xl) $YM(x)
+vw m5 $SC(xr) $YM(x) [expr {$SC(xp,2) + 0.8}] 1.6
+stack25 $SC(xr) $YM(x)
 # bottom plates up to the channel
 colspan ap $SC(xap) 0 $CA(ap)
 colspan an $SC(xan) 0 $CA(an)
@@ -669,57 +707,57 @@ lassign $SC(d0) dx dy dh
 rect m4 [expr {$dx - 3}] [expr {$dy + $dh - 1}] [expr {$dx - 2.4}] [expr {$CA(vss) + 0.19}]
 v3 [expr {$dx - 2.7}] $CA(vss); v2 [expr {$dx - 2.7}] $CA(vss); sq m3 [expr {$dx - 2.7}] $CA(vss) 0.25
 
-# OTA up to channel B/A', right of the array
-set xg 166.5
-foreach n {outp outn vbcm ctrlo} {
-    colspan $n $xg 0 $CA($n)
-    set xg [expr {$xg + 1.2}]
-}
+# OTA up to channel B/A': outputs and biases in mirrored pairs
+foreach {n dx} {outp -60.0 outn 60.0 vbcm -58.0 ctrlo 58.0} { colspan $n [expr {$XC + $dx}] 0 $CA($n) }
+# OTA supplies up to the channel's supply tracks, both sides
+foreach {n dx} {vss -78.0 vdd -77.0 vss 78.0 vdd 77.0} { colspan $n [expr {$XC + $dx}] 0 $CA($n) }
 
 # Row A': the CMFB switches, one row
-set ra [bsrow [list \
-    [list XS1P bootsw1 {vin vcmo vout rop vdd vdd vss vss} p1 p1b] \
-    [list XS3P bootsw1 {vin outp vout rop vdd vdd vss vss} p2 p2b] \
-    [list XS2P bootsw1 {vin vbcm vout rcp vdd vdd vss vss} p1 p1b] \
-    [list XS4P refsw1 {ref vbcm a ctrl b rcp vdd vdd vss vss} p2 p2b] \
-    [list XS5P bootsw1 {vin vcmo vout ropb vdd vdd vss vss} p2 p2b] \
-    [list XS7P bootsw1 {vin outp vout ropb vdd vdd vss vss} p1 p1b] \
-    [list XS6P bootsw1 {vin vbcm vout rcpb vdd vdd vss vss} p2 p2b] \
-    [list XS8P refsw1 {ref vbcm a ctrl b rcpb vdd vdd vss vss} p1 p1b] \
-    [list XS8N refsw1 {ref vbcm a ctrl b rcnb vdd vdd vss vss} p1 p1b] \
-    [list XS6N bootsw1 {vin vbcm vout rcnb vdd vdd vss vss} p2 p2b] \
-    [list XS7N bootsw1 {vin outn vout ronb vdd vdd vss vss} p1 p1b] \
-    [list XS5N bootsw1 {vin vcmo vout ronb vdd vdd vss vss} p2 p2b] \
-    [list XS4N refsw1 {ref vbcm a ctrl b rcn vdd vdd vss vss} p2 p2b] \
-    [list XS2N bootsw1 {vin vbcm vout rcn vdd vdd vss vss} p1 p1b] \
-    [list XS3N bootsw1 {vin outn vout ron vdd vdd vss vss} p2 p2b] \
-    [list XS1N bootsw1 {vin vcmo vout ron vdd vdd vss vss} p1 p1b]] 9.0 $yAp0 4.0]
-# CMFB capacitors in row B, one under each of six cells of row A', clear of their columns
+set ents {}
+foreach {inst cell} $rowa {
+    set b [string index $inst 2]; set s [string index $inst 3]
+    set o [expr {$s eq "P" ? "outp" : "outn"}]
+    set r [string tolower $s]
+    switch $b {
+        1 { lappend ents [list $inst $cell "vin vcmo vout ro$r vdd vdd vss vss" p1 p1b] }
+        2 { lappend ents [list $inst $cell "vin vbcm vout rc$r vdd vdd vss vss" p1 p1b] }
+        3 { lappend ents [list $inst $cell "vin $o vout ro$r vdd vdd vss vss" p2 p2b] }
+        4 { lappend ents [list $inst $cell "ref vbcm a ctrl b rc$r vdd vdd vss vss" p2 p2b] }
+        5 { lappend ents [list $inst $cell "vin vcmo vout ro${r}b vdd vdd vss vss" p2 p2b] }
+        6 { lappend ents [list $inst $cell "vin vbcm vout rc${r}b vdd vdd vss vss" p2 p2b] }
+        7 { lappend ents [list $inst $cell "vin $o vout ro${r}b vdd vdd vss vss" p1 p1b] }
+        8 { lappend ents [list $inst $cell "ref vbcm a ctrl b rc${r}b vdd vdd vss vss" p1 p1b] }
+    }
+}
+set ra [bsrow $ents $XA0 $yAp0 $GAPA]
+# CMFB capacitors in row B, three under cells 3 to 5 of row A', three mirrored
 set cxs {}
-foreach k {6 7 8 9 10 11} { lappend cxs [expr {[lindex $ra $k 2] + 10.0}] }
+foreach k {3 4 5} { lappend cxs [expr {[lindex $ra $k 2] + 10.0}] }
+foreach k {5 4 3} { lappend cxs [mir [expr {[lindex $ra $k 2] + 10.0}]] }
 set cxe [cmfbcap_draw $cxs {{rcpb ropb} {ctrl outp} {rcp rop} {rcn ron} {ctrl outn} {rcnb ronb}} \
     [expr {$SC(top) - 16.0}] $CA(ctrlo)]
 set hAp 0
 foreach c $ra { set hAp [expr {max($hAp, $BS([lindex $c 1],H))}] }
 # channel between row A' and row A
 set y [expr {$yAp0 + $hAp + 0.8}]
-foreach n {p1 p1b p2 p2b vdd vss ap an outp outn} {
-    set CC($n) $y; ctrk $n $y; set y [expr {$y + 0.7}]
-}
+set y [chan CC $y {p1 p1b p2 p2b vss {outp outn} vdd {ap an}}]
 set yA0 [expr {$y + 0.3}]
 # Row A: input, flip and reset switches
+set wB [expr {5 * $BS(bootsw12,W) + 4 * 3.0}]
 set rb [bsrow [list \
     [list XSIP bootsw12 {vin vinp vout ap vdd vdd vss vss} p1 p1b] \
     [list XSFP bootsw12 {vin outp vout ap vdd vdd vss vss} p2 p2b] \
     [list XSR bootsw12 {vin outp vout outn vdd vdd vss vss} p1 p1b] \
     [list XSFN bootsw12 {vin outn vout an vdd vdd vss vss} p2 p2b] \
-    [list XSIN bootsw12 {vin vinn vout an vdd vdd vss vss} p1 p1b]] 9.0 $yA0 3.0]
+    [list XSIN bootsw12 {vin vinn vout an vdd vdd vss vss} p1 p1b]] [expr {$XC - $wB / 2.0}] $yA0 3.0]
 set y [expr {$yA0 + $BS(bootsw12,H) + 0.8}]
-foreach n {p1 p1b p2 p2b} { set CT($n) $y; ctrk $n $y; set y [expr {$y + 0.7}] }
+set y [chan CT $y {p1 p1b p2 p2b}]
 set yTop [expr {$y + 0.3}]
 
 
-# switch rows: clocks up to the channel above, signals and supplies down
+# switch rows: clocks up to the channel above, signals and supplies down.
+# XSR, on the axis: outp over its left part (past the capacitor), outn just
+# right of its joins
 foreach row [list $ra $rb] up [list CC CT] dn [list CA CC] {
     foreach c $row {
         lassign $c inst cell x y nets ph phb
@@ -734,6 +772,19 @@ foreach row [list $ra $rb] up [list CC CT] dn [list CA CC] {
                 label_at $n m2 [expr {$x + 16.0}] $yp
                 continue
             }
+            if {$inst eq "XSR" && ($n eq "outp" || $n eq "outn")} {
+                if {$n eq "outp"} {
+                    set xs [expr {$x + [lindex $BS($cell,cap) 1] + 0.7}]
+                    set xsmax [expr {$x + [lindex $BS($cell,join) 0] - 0.7}]
+                } else {
+                    set xs $xmin; set xsmax [expr {$xr - 3.0}]
+                }
+                while {[catch {col $n $xs [set ${dn}($n)] $yp}]} {
+                    set xs [expr {$xs + 0.5}]
+                    if {$xs > $xsmax} { error "no room for $inst's $p column" }
+                }
+                continue
+            }
             while {[catch {col $n $xd [set ${dn}($n)] $yp}]} {
                 set xd [expr {$xd - 0.5}]
                 if {$xd < $xmin} { error "no room for $inst's $p column" }
@@ -742,20 +793,14 @@ foreach row [list $ra $rb] up [list CC CT] dn [list CA CC] {
         }
     }
 }
-# through row A': channel A'/A down to channel B/A'
-set k 0
-foreach n {ap outp {} {} outn an} {
-    if {$n ne ""} {
-        set c [lindex $ra $k]
-        set xg [expr {[lindex $c 2] + $BS([lindex $c 1],W) + 0.8}]
-        while {[catch {col $n $xg $CA($n) $CC($n)} err]} {
-            set xg [expr {$xg + 0.3}]
-            if {$xg > [lindex $c 2] + $BS([lindex $c 1],W) + 4.0} { error $err }
-        }
-    }
-    incr k
+# through row A': channel B/A' up to channel A'/A, in the gaps, mirrored
+foreach {n k} {ap 4 outp 6} {
+    set c [lindex $ra $k]
+    set xg [expr {[lindex $c 2] - $GAPA / 2.0}]
+    col $n $xg $CA($n) $CC($n)
+    col [string map {p n} $n] [mir $xg] $CA($n) $CC($n)
 }
-# clock buses: top channel to channel A'/A, left of row A
+# clock buses: top channel to channel A'/A, left of row A'
 set xk 4.2
 foreach n {p1 p1b p2 p2b} { col $n $xk $CC($n) $CT($n); set xk [expr {$xk + 1.0}] }
 # supplies: wide columns at the left edge
@@ -765,27 +810,31 @@ colspan vdd $XPV 0 $yTop
 # pins
 set xq [expr {$X0 + 3.9}]
 foreach n {p1 p1b p2 p2b} { cport $n $CT($n) [expr {$xq + 5.0}] }
-foreach n {outp outn} { cport $n $CC($n) [expr {$xq + 5.0}] }
-foreach n {ctrl ctrlo vbcm vcmo} { cport $n $CA($n) [expr {$xg + 2.0}] }
-label_at xp m2 [expr {$X0 + 0.3}] $YM(xp)
-label_at xn m2 [expr {$X0 + 0.3}] $YM(xn)
+cport outp $CC(outp) [expr {$XC - 50.0}]
+cport outn $CC(outn) [mir [expr {$XC - 50.0}]]
+cport vbcm $CA(vbcm) [expr {$XC - 57.0}]
+cport vcmo $CA(vcmo) $XC
+cport ctrl $CA(ctrl) [expr {$XC + 56.8}]
+cport ctrlo $CA(ctrlo) [expr {$XC + 59.0}]
 label_at vcmi m2 [expr {$X0 + 0.3}] $YM(vcmi)
 label_at p1e m2 [expr {$X0 + 0.3}] $yg
 label_at vss m2 [expr {$X0 + 0.3}] $YM(vss)
-# OTA pins on its tracks, at the left end
+# loop-break pairs: x on its switch track, xo at the near end of the OTA's gate track
 set orow1 [lindex $orows 7]
 array set G [dict get $orow1 g]
-label_at xon m2 [expr {$X0 + 0.3}] $G(xon)
-label_at xop m2 [expr {$X0 + 0.3}] $G(xop)
+label_at xp m2 [expr {[lindex [dict get $ml st] 1] + 0.5}] $YM(x)
+label_at xn m2 [expr {[lindex [dict get $mr st] 0] - 0.5}] $YM(x)
+label_at xop m2 [expr {[dict get $orow1 ga] + 0.3}] $G(xop)
+label_at xon m2 [expr {[dict get $orow1 gb] - 0.3}] $G(xon)
 array set S [dict get [lindex $orows 0] sd]
-label_at foldp m2 [expr {$X0 + 0.3}] $S(foldp)
-label_at foldn m2 [expr {$X0 + 0.3}] $S(foldn)
+label_at foldp m2 [expr {$XC - 120.7}] $S(foldp)
+label_at foldn m2 [expr {$XC - 120.7}] $S(foldn)
 foreach {r n} {0 vbn 1 vbnc 2 vbpc 5 vbp} {
     array set G [dict get [lindex $orows $r] g]
-    label_at $n m2 [expr {$X0 + 0.3}] $G($n)
+    label_at $n m2 [expr {$XC - 120.7}] $G($n)
 }
 array set S [dict get [lindex $orows 2] sd]
-label_at vdd m2 [expr {$X0 + 0.3}] $S(vdd)
+label_at vdd m2 [expr {$XC - 120.7}] $S(vdd)
 
 ctrk_paint
 select top cell

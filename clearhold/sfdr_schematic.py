@@ -1,0 +1,62 @@
+"""sfdr bench on the committed schematic of th_core
+
+The sfdr deck as signoff runs it takes th_core's extraction once the core is
+drawn. This command runs the same deck with th_core's committed schematic
+files instead: it writes the deck with signoff's header and netlist (the other
+cells), includes th_core's files by path, runs ngspice in the run folder and
+measures the held record with clearhold.spectrum.
+
+    python3 -m clearhold.sfdr_schematic        (under signoff, a command bench)
+"""
+import os
+import subprocess
+import sys
+
+from clearhold import spectrum
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECK = os.path.join(ROOT, "benches", "sfdr.sp")
+MACRO_INCLUDE = ".include benches/common/macro.spice"
+STIMULUS_INCLUDE = ".include benches/common/stimulus.spice"
+SCHEMATIC = ["blocks/bootsw.spice", "blocks/sampcap.spice", "blocks/ota.spice",
+             "blocks/cmfb.spice", "blocks/th_core.spice", "blocks/clkgen.spice",
+             "top/wireloads.spice", "top/clear_hold.spice"]
+
+
+def deck_text(header, netlist):
+    text = open(DECK).read()
+    for line in (MACRO_INCLUDE, STIMULUS_INCLUDE):
+        if line not in text:
+            raise ValueError(f"{DECK}: no line '{line}'")
+    title, body = text.split("\n", 1)
+    includes = [f".include {header}", f".include {netlist}"]
+    includes += [f".include {os.path.join(ROOT, path)}" for path in SCHEMATIC]
+    body = body.replace(MACRO_INCLUDE, "\n".join(includes))
+    body = body.replace(STIMULUS_INCLUDE,
+                        f".include {os.path.join(ROOT, 'benches/common/stimulus.spice')}")
+    return title + "\n" + body
+
+
+def main():
+    need = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [n for n in need if not os.environ.get(n)]
+    if missing:
+        print("sfdr_schematic: missing environment " + " ".join(missing), file=sys.stderr)
+        return 2
+    run = os.environ["SIGNOFF_DIR"]
+    deck = os.path.join(run, "sfdr_schematic.sp")
+    with open(deck, "w") as f:
+        f.write(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    print(f"sfdr_schematic: ngspice on {deck}", flush=True)
+    with open(os.path.join(run, "sfdr_schematic.log"), "w") as log:
+        rc = subprocess.run(["ngspice", "-b", deck], cwd=run, stdout=log,
+                            stderr=subprocess.STDOUT).returncode
+    held = os.path.join(run, "held.txt")
+    if rc != 0 or not os.path.exists(held):
+        print(f"sfdr_schematic: ngspice exited {rc}; see sfdr_schematic.log", file=sys.stderr)
+        return 1
+    return spectrum.main([held, "--points", "64", "--bin", "31"])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
