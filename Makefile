@@ -20,9 +20,12 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/th_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -30 build/layout/magic.log; exit 1; }
 	@test -s build/layout/th_core.gds || { echo "layout: build/layout/th_core.gds was not written"; tail -30 build/layout/magic.log; exit 1; }
 
-# th_core's C-only extraction by signoff, with each transistor's fingers joined
+# th_core's C-only extraction by signoff, with each transistor's fingers joined.
+# signoff extract checks a configured extracted netlist first, so it runs on a
+# copy of the configuration without that key.
 extract: layout
-	signoff extract signoff/th_core.toml th_core > build/layout/extract.log 2>&1 || { tail -20 build/layout/extract.log; exit 1; }
+	sed '/^extracted = /d' signoff/th_core.toml > build/layout/th_core_extract.toml
+	signoff extract build/layout/th_core_extract.toml th_core > build/layout/extract.log 2>&1 || { tail -20 build/layout/extract.log; exit 1; }
 	$(PYTHON) layout/merge.py build/extracted/th_core.spice build/extracted/th_core_merged.spice
 
 test: all
@@ -32,10 +35,18 @@ test: all
 sfdr: all
 	signoff sim signoff/clear-hold.toml sfdr --corner tt
 
-# Every configuration in signoff/, whole; the last line of each is its verdict.
+# Every configuration in signoff/, whole and side by side; each log ends in its
+# verdict, and each configuration's time is printed
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
-	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@mkdir -p build/logs; status=0; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  ( s=$$(date +%s); signoff run $$c > build/logs/$$n.log 2>&1; rc=$$?; \
+	    echo "$$rc $$(( $$(date +%s) - s ))" > build/logs/$$n.status ) & \
+	done; wait; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); read rc secs < build/logs/$$n.status; \
+	  echo "== signoff run $$c (exit $$rc, $$secs s)"; cat build/logs/$$n.log; \
+	  [ "$$rc" = 0 ] || status=1; done; exit $$status
 
 # Block benches at the crossings of the ranges, outside CI: doc/crossings.md
 crossings: all

@@ -8,6 +8,12 @@ bootsw unit bench: Ron versus vin, charge drawn from vin, worst device stress, p
 * Stress: gate-source, gate-drain, drain-source of every device of three
 * instances (a tracking input switch, a switch that closes onto a full-scale
 * step and then holds, a flip switch that closes onto a 0.3 V step), maximum over the whole transient.
+* Small switches (wsw_cm, the CMFB's): the same stress over every device of
+* a bootsw closing onto 0.25 pF that sits 0.3 V below its 1.2 V input, one
+* closing onto 0.25 pF 0.3 V above its 0.6 V input. Their driven sides come
+* through 50 ohm and a 0 V meter; the charge of each edge is taken as for
+* wsw = 12, less at turn-on the charge that the loads take to reach vin
+* (0.25 pF times their step); the worst magnitude of the two is printed.
 * Charge drawn from vin: a 0 V source (vm) in series with the vin pin carries
 * all the current the switch takes from its driven node. Its integral from
 * 1 ns before to 10 ns after each edge (ph rises at 100 ns, falls at 200 ns),
@@ -22,6 +28,7 @@ bootsw unit bench: Ron versus vin, charge drawn from vin, worst device stress, p
 * ph falls. Leakage: droop of that 1 pF from 210 to 390 ns while the input
 * sits at 0.6 V (worst: 0.6 V across the off switch).
 .include blocks/bootsw.spice
+.include blocks/cmfb.spice
 .param wsw_in=12 wsw_fl=12 wsw_rs=12 wsw_cm=1
 
 Vdd vdd 0 {vdd}
@@ -119,6 +126,20 @@ Cf f_out 0 2p
 Rf f_out fl 100k
 Vfl fl 0 0.9
 
+* small switches: xsu closes onto a load 0.3 V below its input, xsd onto one
+* 0.3 V above
+Vsu su_s 0 1.2
+Rsu su_s su_n 50
+Vmsu su_n su_i 0
+XSU su_i su_o ph phb vdd 0 bootsw wsw={wsw_cm}
+Csu su_o 0 0.25p
+Vsd sd_s 0 0.6
+Rsd sd_s sd_n 50
+Vmsd sd_n sd_i 0
+XSD sd_i sd_o ph phb vdd 0 bootsw wsw={wsw_cm}
+Csd sd_o 0 0.25p
+.ic v(su_o)=0.9 v(sd_o)=0.9
+
 Bmsw st_msw 0 V=max(max(max(max(abs(v(xs.g)-v(s_out)),abs(v(xs.g)-v(s_in))),abs(v(s_in)-v(s_out))),
 + max(max(abs(v(xq.g)-v(q_out)),abs(v(xq.g)-v(q_in))),abs(v(q_in)-v(q_out)))),
 + max(max(abs(v(xf.g)-v(f_out)),abs(v(xf.g)-v(f_in))),abs(v(f_in)-v(f_out))))
@@ -152,12 +173,50 @@ Bmtp st_mtp 0 V=max(max(max(max(abs(v(phb)-v(xs.bt)),abs(v(phb)-v(xs.m))),abs(v(
 Bmgc st_mgc 0 V=max(max(max(max(abs(v(vdd)-v(xs.gd)),abs(v(vdd)-v(xs.g))),abs(v(xs.g)-v(xs.gd))),
 + max(max(abs(v(vdd)-v(xq.gd)),abs(v(vdd)-v(xq.g))),abs(v(xq.g)-v(xq.gd)))),
 + max(max(abs(v(vdd)-v(xf.gd)),abs(v(vdd)-v(xf.g))),abs(v(xf.g)-v(xf.gd))))
-Bmgp st_mgp 0 V=max(max(max(max(abs(v(phb)-v(vdd)),abs(v(xs.dn)-v(xs.gd))),abs(v(xs.gd)-v(vdd))),
-+ max(max(abs(v(phb)-v(vdd)),abs(v(xq.dn)-v(xq.gd))),abs(v(xq.gd)-v(vdd)))),
-+ max(max(abs(v(phb)-v(vdd)),abs(v(xf.dn)-v(xf.gd))),abs(v(xf.gd)-v(vdd))))
+Bmgp st_mgp 0 V=max(max(max(max(abs(v(xs.dn)-v(vdd)),abs(v(xs.dn)-v(xs.gd))),abs(v(xs.gd)-v(vdd))),
++ max(max(abs(v(xq.dn)-v(vdd)),abs(v(xq.dn)-v(xq.gd))),abs(v(xq.gd)-v(vdd)))),
++ max(max(abs(v(xf.dn)-v(vdd)),abs(v(xf.dn)-v(xf.gd))),abs(v(xf.gd)-v(vdd))))
+Bmdp st_mdp 0 V=max(max(max(max(abs(v(ph)-v(vdd)),abs(v(ph)-v(xs.dn))),abs(v(xs.dn)-v(vdd))),
++ max(abs(v(ph)-v(xq.dn)),abs(v(xq.dn)-v(vdd)))),
++ max(abs(v(ph)-v(xf.dn)),abs(v(xf.dn)-v(vdd))))
+Bmdn st_mdn 0 V=max(max(max(max(abs(v(ph)-0),abs(v(ph)-v(xs.dn))),abs(v(xs.dn)-0)),
++ max(abs(v(ph)-v(xq.dn)),abs(v(xq.dn)-0))),
++ max(abs(v(ph)-v(xf.dn)),abs(v(xf.dn)-0)))
 Bmgd st_mgd 0 V=max(max(max(max(abs(v(xs.dn)-0),abs(v(xs.dn)-v(xs.gd))),abs(v(xs.gd)-0)),
 + max(max(abs(v(xq.dn)-0),abs(v(xq.dn)-v(xq.gd))),abs(v(xq.gd)-0))),
 + max(max(abs(v(xf.dn)-0),abs(v(xf.dn)-v(xf.gd))),abs(v(xf.gd)-0)))
+
+* small switches, each device over xsu and xsd
+Bsmsw ss_msw 0 V=max(max(max(abs(v(xsu.g)-v(su_o)),abs(v(xsu.g)-v(su_i))),abs(v(su_i)-v(su_o))),
++ max(max(abs(v(xsd.g)-v(sd_o)),abs(v(xsd.g)-v(sd_i))),abs(v(sd_i)-v(sd_o))))
+Bsmch ss_mch 0 V=max(max(max(abs(v(xsu.g)-v(vdd)),abs(v(xsu.g)-v(xsu.t))),abs(v(xsu.t)-v(vdd))),
++ max(max(abs(v(xsd.g)-v(vdd)),abs(v(xsd.g)-v(xsd.t))),abs(v(xsd.t)-v(vdd))))
+Bsmbd ss_mbd 0 V=max(max(max(abs(v(phb)-0),abs(v(phb)-v(xsu.bt))),abs(v(xsu.bt)-0)),
++ max(max(abs(v(phb)-0),abs(v(phb)-v(xsd.bt))),abs(v(xsd.bt)-0)))
+Bsmin ss_min 0 V=max(max(max(abs(v(xsu.g)-v(xsu.m)),abs(v(xsu.g)-v(su_i))),abs(v(su_i)-v(xsu.m))),
++ max(max(abs(v(xsd.g)-v(xsd.m)),abs(v(xsd.g)-v(sd_i))),abs(v(sd_i)-v(xsd.m))))
+Bsmtn ss_mtn 0 V=max(max(max(abs(v(ph)-v(xsu.bt)),abs(v(ph)-v(xsu.m))),abs(v(xsu.m)-v(xsu.bt))),
++ max(max(abs(v(ph)-v(xsd.bt)),abs(v(ph)-v(xsd.m))),abs(v(xsd.m)-v(xsd.bt))))
+Bsmtp ss_mtp 0 V=max(max(max(abs(v(phb)-v(xsu.bt)),abs(v(phb)-v(xsu.m))),abs(v(xsu.m)-v(xsu.bt))),
++ max(max(abs(v(phb)-v(xsd.bt)),abs(v(phb)-v(xsd.m))),abs(v(xsd.m)-v(xsd.bt))))
+Bsmpg ss_mpg 0 V=max(max(max(abs(v(xsu.gp)-v(xsu.t)),abs(v(xsu.gp)-v(xsu.g))),abs(v(xsu.g)-v(xsu.t))),
++ max(max(abs(v(xsd.gp)-v(xsd.t)),abs(v(xsd.gp)-v(xsd.g))),abs(v(xsd.g)-v(xsd.t))))
+Bsmgu ss_mgu 0 V=max(max(max(abs(v(ph)-v(vdd)),abs(v(ph)-v(xsu.gp))),abs(v(xsu.gp)-v(vdd))),
++ max(max(abs(v(ph)-v(vdd)),abs(v(ph)-v(xsd.gp))),abs(v(xsd.gp)-v(vdd))))
+Bsmgk ss_mgk 0 V=max(max(max(abs(v(ph)-v(xsu.bt)),abs(v(ph)-v(xsu.gp))),abs(v(xsu.gp)-v(xsu.bt))),
++ max(max(abs(v(ph)-v(xsd.bt)),abs(v(ph)-v(xsd.gp))),abs(v(xsd.gp)-v(xsd.bt))))
+Bsmgf ss_mgf 0 V=max(max(max(abs(v(xsu.g)-v(xsu.bt)),abs(v(xsu.g)-v(xsu.gp))),abs(v(xsu.gp)-v(xsu.bt))),
++ max(max(abs(v(xsd.g)-v(xsd.bt)),abs(v(xsd.g)-v(xsd.gp))),abs(v(xsd.gp)-v(xsd.bt))))
+Bsmgc ss_mgc 0 V=max(max(max(abs(v(vdd)-v(xsu.gd)),abs(v(vdd)-v(xsu.g))),abs(v(xsu.g)-v(xsu.gd))),
++ max(max(abs(v(vdd)-v(xsd.gd)),abs(v(vdd)-v(xsd.g))),abs(v(xsd.g)-v(xsd.gd))))
+Bsmgd ss_mgd 0 V=max(max(max(abs(v(xsu.dn)-0),abs(v(xsu.dn)-v(xsu.gd))),abs(v(xsu.gd)-0)),
++ max(max(abs(v(xsd.dn)-0),abs(v(xsd.dn)-v(xsd.gd))),abs(v(xsd.gd)-0)))
+Bsmdp ss_mdp 0 V=max(max(max(abs(v(ph)-v(vdd)),abs(v(ph)-v(xsu.dn))),abs(v(xsu.dn)-v(vdd))),
++ max(max(abs(v(ph)-v(vdd)),abs(v(ph)-v(xsd.dn))),abs(v(xsd.dn)-v(vdd))))
+Bsmdn ss_mdn 0 V=max(max(max(abs(v(ph)-0),abs(v(ph)-v(xsu.dn))),abs(v(xsu.dn)-0)),
++ max(max(abs(v(ph)-0),abs(v(ph)-v(xsd.dn))),abs(v(xsd.dn)-0)))
+Bsmgp ss_mgp 0 V=max(max(max(abs(v(xsu.dn)-v(vdd)),abs(v(xsu.dn)-v(xsu.gd))),abs(v(xsu.gd)-v(vdd))),
++ max(max(abs(v(xsd.dn)-v(vdd)),abs(v(xsd.dn)-v(xsd.gd))),abs(v(xsd.gd)-v(vdd))))
 
 .control
 set num_threads=1
@@ -220,6 +279,8 @@ meas tran stress_mtn_v max v(st_mtn)
 meas tran stress_mtp_v max v(st_mtp)
 meas tran stress_mgc_v max v(st_mgc)
 meas tran stress_mgp_v max v(st_mgp)
+meas tran stress_mdp_v max v(st_mdp)
+meas tran stress_mdn_v max v(st_mdn)
 let smax = stress_msw_v
 if stress_mch_v > smax
   let smax = stress_mch_v
@@ -257,9 +318,77 @@ end
 if stress_mgp_v > smax
   let smax = stress_mgp_v
 end
+if stress_mdp_v > smax
+  let smax = stress_mdp_v
+end
+if stress_mdn_v > smax
+  let smax = stress_mdn_v
+end
 let smargin = smax - v(vdd)[0]
 echo "stress_max_v = $&smax"
 echo "stress_over_vdd_v = $&smargin"
+* worst stress of the small switches
+meas tran stress_small_msw_v max v(ss_msw)
+meas tran stress_small_mch_v max v(ss_mch)
+meas tran stress_small_mbd_v max v(ss_mbd)
+meas tran stress_small_min_v max v(ss_min)
+meas tran stress_small_mtn_v max v(ss_mtn)
+meas tran stress_small_mtp_v max v(ss_mtp)
+meas tran stress_small_mpg_v max v(ss_mpg)
+meas tran stress_small_mgu_v max v(ss_mgu)
+meas tran stress_small_mgk_v max v(ss_mgk)
+meas tran stress_small_mgf_v max v(ss_mgf)
+meas tran stress_small_mgc_v max v(ss_mgc)
+meas tran stress_small_mgd_v max v(ss_mgd)
+meas tran stress_small_mdp_v max v(ss_mdp)
+meas tran stress_small_mdn_v max v(ss_mdn)
+meas tran stress_small_mgp_v max v(ss_mgp)
+let ssmax = stress_small_msw_v
+if stress_small_mch_v > ssmax
+  let ssmax = stress_small_mch_v
+end
+if stress_small_mbd_v > ssmax
+  let ssmax = stress_small_mbd_v
+end
+if stress_small_min_v > ssmax
+  let ssmax = stress_small_min_v
+end
+if stress_small_mtn_v > ssmax
+  let ssmax = stress_small_mtn_v
+end
+if stress_small_mtp_v > ssmax
+  let ssmax = stress_small_mtp_v
+end
+if stress_small_mpg_v > ssmax
+  let ssmax = stress_small_mpg_v
+end
+if stress_small_mgu_v > ssmax
+  let ssmax = stress_small_mgu_v
+end
+if stress_small_mgk_v > ssmax
+  let ssmax = stress_small_mgk_v
+end
+if stress_small_mgf_v > ssmax
+  let ssmax = stress_small_mgf_v
+end
+if stress_small_mgc_v > ssmax
+  let ssmax = stress_small_mgc_v
+end
+if stress_small_mgd_v > ssmax
+  let ssmax = stress_small_mgd_v
+end
+if stress_small_mdp_v > ssmax
+  let ssmax = stress_small_mdp_v
+end
+if stress_small_mdn_v > ssmax
+  let ssmax = stress_small_mdn_v
+end
+if stress_small_mgp_v > ssmax
+  let ssmax = stress_small_mgp_v
+end
+let ssmargin = ssmax - v(vdd)[0]
+echo "stress_small_max_v = $&ssmax"
+echo "stress_small_over_vdd_v = $&ssmargin"
 * charge drawn from vin at each edge
 meas tran i0_a6 avg i(vma6) from=90n to=99n
 meas tran q0_a6 integ i(vma6) from=99n to=110n
@@ -329,6 +458,37 @@ echo "charge_on_2p_1v2_fc = $&qon_b12"
 echo "charge_off_2p_1v2_fc = $&qoff_b12"
 echo "charge_on_fc = $&qon"
 echo "charge_off_fc = $&qoff"
+* charge of the small switches; at turn-on less the bootsw loads' own step
+meas tran i0_su avg i(vmsu) from=90n to=99n
+meas tran q0_su integ i(vmsu) from=99n to=110n
+meas tran i1_su avg i(vmsu) from=190n to=199n
+meas tran q1_su integ i(vmsu) from=199n to=210n
+meas tran i0_sd avg i(vmsd) from=90n to=99n
+meas tran q0_sd integ i(vmsd) from=99n to=110n
+meas tran i1_sd avg i(vmsd) from=190n to=199n
+meas tran q1_sd integ i(vmsd) from=199n to=210n
+meas tran v0_su find v(su_o) at=99n
+meas tran v1_su find v(su_o) at=110n
+meas tran v0_sd find v(sd_o) at=99n
+meas tran v1_sd find v(sd_o) at=110n
+let qon_su = (q0_su - i0_su*11n - 0.25p*(v1_su - v0_su))*1e15
+let qon_sd = (q0_sd - i0_sd*11n - 0.25p*(v1_sd - v0_sd))*1e15
+let qoff_su = (q1_su - i1_su*11n)*1e15
+let qoff_sd = (q1_sd - i1_sd*11n)*1e15
+let qson = abs(qon_su)
+let qsoff = abs(qoff_su)
+if abs(qon_sd) > qson
+  let qson = abs(qon_sd)
+end
+if abs(qoff_sd) > qsoff
+  let qsoff = abs(qoff_sd)
+end
+echo "charge_small_on_down_fc = $&qon_su"
+echo "charge_small_off_down_fc = $&qoff_su"
+echo "charge_small_on_up_fc = $&qon_sd"
+echo "charge_small_off_up_fc = $&qoff_sd"
+echo "charge_small_on_fc = $&qson"
+echo "charge_small_off_fc = $&qsoff"
 * pedestal and leakage of the switch that samples 1.2 V
 meas tran vq_on find v(q_out) at=199n
 meas tran vq_held find v(q_out) at=202n

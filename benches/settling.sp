@@ -27,14 +27,19 @@ meas tran nfin find v(outn) at=2.9805u
 meas tran p40 find v(outp) at=2.5405u
 meas tran n40 find v(outn) at=2.5405u
 meas tran vcmo80 find v(xdut.xmac.vcmo) at=2.5805u
+meas tran vcmofin find v(xdut.xmac.vcmo) at=2.9805u
 
 let vfin = pfin - nfin
 let vcm80 = (p80 + n80)/2
 let error_mv = 1e3 * abs(p80 - n80 - vfin)
 let error40_mv = 1e3 * abs(p40 - n40 - vfin)
-let cm_error_mv = 1e3 * abs(vcm80 - vcmo80)
+let cm_offset_mv = 1e3 * (vcm80 - vcmo80)
+let cm_final_mv = 1e3 * ((pfin + nfin)/2 - vcmofin)
+let cm_error_mv = abs(cm_offset_mv)
 echo "final_v = $&vfin"
 echo "vcm80_v = $&vcm80"
+echo "cm_offset_mv = $&cm_offset_mv"
+echo "cm_final_mv = $&cm_final_mv"
 echo "cm_error_mv = $&cm_error_mv"
 echo "error_mv = $&error_mv"
 echo "error40_mv = $&error40_mv"

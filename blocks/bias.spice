@@ -55,7 +55,7 @@ XD4 d2 vbd vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 mult=20 m=20 ad=3.48 as=3.4
 * decoupling
 XKP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=25 m=1
 XKQ vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=25 m=1
-XKM vbcm vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=2
+XKM vbcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8
 XKC vbnc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 m=1
 XKN vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 m=1
 

@@ -1,22 +1,9 @@
-"""The trim bench: the production trim procedure run on the whole macro.
+"""Trim bench on the whole macro
 
-signoff runs this command once for each corner and mismatch sample. It writes a
-deck of the whole macro with both inputs shorted to the common mode (vdd/2
-through 50 ohm each) and drives ONE interactive ngspice session as a tester
-drives a part (design review R7): one transient that it stops at the end of a
-hold phase, reads (the differential held output = the output offset), re-codes
-(alters the trim pins' DC sources) and resumes. The procedure is
-clearhold.trim. With the chosen code, two short transients at -40 C and 125 C
-give the residual offset at the temperature extremes.
-
-Printed figures (the specification's trim.* rows):
-    offset_mv      offset at the chosen code (27 C)
-    step_mv        largest one-step change next to the chosen code
-    untrimmed_mv   offset at code 0
-    offset_cold_mv offset at -40 C with the chosen code
-    offset_hot_mv  offset at 125 C with the chosen code
-    code, trimmed (1 = within range), reads, periods (simulated clock periods)
-Exits non-zero when a simulation fails or a reading is garbled.
+The macro runs with its inputs shorted to the common mode in one interactive
+ngspice session, which the trim procedure stops, reads, re-codes and resumes
+as a tester does; two short transients at -40 C and 125 C follow with the
+chosen code. Exits non-zero when a simulation fails or a reading is garbled.
 """
 import os
 import sys
@@ -26,8 +13,7 @@ from clearhold.trim import TrimError, pins, trim
 
 TCLK = 200e-9          # 5 MS/s
 T_READ = 190.5e-9      # read point in a period: 90 ns after the hold edge
-NWARM = 7              # periods before the first reading (start-up from the op:
-                       # the common mode and the references settle in ~10)
+NWARM = 7              # periods before the first reading
 PER_CODE = 1           # periods from a code change to its reading
 NTEMP = 6              # periods of each temperature transient
 MAX_PERIODS = 50       # budget a sample, the two temperature runs included

@@ -167,25 +167,23 @@ proc mim {s x y} {
 }
 
 
-# bootsw (blocks/bootsw.spice), and cmfb_refsw (blocks/cmfb.spice) with split = 1:
-# main switch between a and b, booster input on ref. One cell per size.
+# bootsw (blocks/bootsw.spice), one cell per size.
 # Row: boost capacitor, t-well PMOS, vdd-well PMOS, NMOS; gates up to the
 # top channel, sources and drains down to the bottom channel. Cell origin at
 # the lower left; BS(cell,net) gives the y of each exported track.
 proc c01 {v} { return [expr {round($v * 100.0) / 100.0}] }
-proc bootsw_cell {name wsw split} {
+proc bootsw_cell {name wsw} {
     global PINX TR BS
     array unset PINX
     array unset TR
     set wi [c01 [expr {max(0.42, $wsw / 8.0)}]]
     set wh [c01 [expr {max(0.42, $wsw / 10.0)}]]
-    set wc [c01 [expr {max(0.42, $wsw / 2.0)}]]
-    set wch [c01 [expr {max(1.0, $wsw * 0.75)}]]
-    set wpg [c01 [expr {max(0.42, $wsw * 0.075)}]]
+    set wc [c01 [expr {max(1.5, $wsw / 2.0)}]]
+    set wch [c01 [expr {max(5.0, $wsw * 0.75)}]]
+    set wpg [c01 [expr {max(0.84, $wsw * 0.075)}]]
     set wd [c01 [expr {max(1.0, $wsw / 10.0)}]]
-    set wgp [c01 [expr {max(1.0, $wsw / 4.0)}]]
+    set wgp [c01 [expr {max(2.5, $wsw / 4.0)}]]
     set cbs [c01 [expr {sqrt(30.0 * max($wsw, 2) / 2.0) - 0.15}]]
-    if {$split} { set vi ref; set va a; set vb b } else { set vi vin; set va vin; set vb vout }
     # kind name w l d s g, in row order; groups: t well, vdd well, substrate
     set tw [list [list p MCH $wch 0.15 t vdd g] [list p MPG $wpg 0.15 g t gp]]
     set pw [list [list p MGU $wh 0.15 gp vdd ph] [list p MGP $wgp 0.15 gd vdd dn] \
@@ -193,7 +191,7 @@ proc bootsw_cell {name wsw split} {
     set nw [list [list n MDN 0.42 0.15 dn vss ph] [list n MGD $wd 0.5 gd vss dn] \
         [list n MGC $wc 0.15 g gd vdd] [list n MGF $wh 0.15 gp bt g] \
         [list n MGK $wh 0.15 gp bt ph] [list n MBD 0.42 0.15 bt vss phb] \
-        [list n MTN $wi 0.15 m bt ph] [list n MIN $wi 0.15 $vi m g] [list n MSW $wsw 0.15 $va $vb g]]
+        [list n MTN $wi 0.15 m bt ph] [list n MIN $wi 0.15 vin m g] [list n MSW $wsw 0.15 vin vout g]]
     set H 0
     foreach dv [concat $tw $pw $nw] {
         set H [expr {max($H, [ringh [lindex $dv 0] [lindex $dv 2]])}]
@@ -201,8 +199,7 @@ proc bootsw_cell {name wsw split} {
     set H [expr {max($H, $cbs + 0.6)}]
     set H [expr {ceil($H * 100.0) / 100.0}]
     # channels
-    set bot [list vss bt m gp gd dn g t vdd $vi]
-    if {$split} { lappend bot a b } else { lappend bot vout }
+    set bot [list vss bt m gp gd dn g t vdd vin vout]
     set top [list g ph phb dn gp vdd]
     set yr [expr {0.6 + [llength $bot] * 0.5 + 0.6 + $H / 2.0}]
     set k 0
@@ -251,7 +248,7 @@ proc bootsw_cell {name wsw split} {
     }
     # exported tracks run the full width
     foreach n [list ph phb vdd] { pin $n,t 0.2; pin $n,t [expr {$W - 0.2}] }
-    foreach n [list vss vdd $vi $va $vb] { pin $n,b 0.2; pin $n,b [expr {$W - 0.2}] }
+    foreach n [list vss vdd vin vout] { pin $n,b 0.2; pin $n,b [expr {$W - 0.2}] }
     set nets {}
     foreach n $bot { lappend nets $n,b }
     foreach n $top { lappend nets $n,t }
@@ -266,6 +263,60 @@ proc bootsw_cell {name wsw split} {
     set BS($name,yr) $yr
     set BS($name,cap) [list [dict get $c m3x1] [dict get $c m3x2]]
     set BS($name,join) [list $xj0 $xj]
+    set BS($name,xd) 3.0
+    set BS($name,xmin) [expr {$xj + 0.7}]
+    return $name
+}
+
+# nswpair: the CMFB's two plain NMOS switches (blocks/cmfb.spice) on one
+# refresh capacitor plate: MA between va and pl on gate g1, MB between pl and
+# vc on gate g2. Rings abutted and tapped to vss; sources and drains down to
+# the bottom tracks, gates up to the top ones. No metal3: columns may pass.
+proc nswpair_cell {name w l} {
+    global PINX TR BS
+    array unset PINX
+    array unset TR
+    set H [expr {ceil([ringh n $w] * 100.0) / 100.0}]
+    set bot {vss va pl vc}
+    set top {g1 g2}
+    set yr [expr {0.6 + [llength $bot] * 0.5 + 0.6 + $H / 2.0}]
+    set k 0
+    foreach n $bot { set TR($n,b) [expr {$yr - $H / 2.0 - 0.6 - $k * 0.5}]; incr k }
+    set k 0
+    foreach n $top { set TR($n,t) [expr {$yr + $H / 2.0 + 0.6 + $k * 0.5}]; incr k }
+    cellname create $name
+    edit
+    load $name
+    set x 0.6
+    set first 1
+    foreach {d s g} {va pl g1 pl vc g2} {
+        set rw [ringw $l 1]
+        set m [mos n $w $l 1 [expr {$x + $rw / 2.0}] $yr]
+        set x [expr {$x + $rw}]
+        sd $m 0 $TR($d,b); pin $d,b [lindex [dict get $m st] 0]
+        sd $m 1 $TR($s,b); pin $s,b [lindex [dict get $m st] 1]
+        pin $g,t [gate $m $TR($g,t)]
+        if {$first} {
+            ringtap $m l $TR(vss,b); pin vss,b [dict get $m rx1]
+            set first 0
+        }
+    }
+    # room for four columns down at a 1 um pitch
+    set W [expr {max($x + 0.6, 5.4)}]
+    set nets {}
+    foreach n $bot { lappend nets $n,b }
+    foreach n $top { lappend nets $n,t }
+    foreach n $nets {
+        pin $n 0.2; pin $n [expr {$W - 0.2}]
+        set xs [lsort -real $PINX($n)]
+        hw m2 $TR($n) [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}]
+    }
+    foreach n [array names TR] { set BS($name,$n) [r5 $TR($n)] }
+    set BS($name,W) [r5 $W]
+    set BS($name,H) [r5 [expr {$TR(g2,t) + 0.6}]]
+    set BS($name,yr) $yr
+    set BS($name,xd) 1.0
+    set BS($name,xmin) 0.7
     return $name
 }
 
@@ -601,34 +652,35 @@ proc colrange {net x ytop} {
     return [list $lo $hi]
 }
 
-# Row of bootsw cells: each entry {instance cell {cellport net ...} ph phb}
-# at x, bottom y. Registers the exported tracks under their nets, bridges
-# vdd and vss across the gaps, and marks each cell's capacitor and joins.
+# Row of switch cells: each entry {instance cell {bottomport net ...}
+# {topport net ...}} at x, bottom y. Registers the exported tracks under
+# their nets and marks a bootsw cell's capacitor and joins.
 proc bsrow {entries x y gap} {
     global BS
     set out {}
     foreach e $entries {
-        lassign $e inst cell nets ph phb
+        lassign $e inst cell nets tnets
         box values [r5 $x] [r5 $y] [r5 $x] [r5 $y]
         getcell $cell child 0 0 parent [r5 $x] [r5 $y]
         set W $BS($cell,W)
         foreach {p n} $nets { reg $n [expr {$y + $BS($cell,$p,b)}] $x [expr {$x + $W}] }
-        reg $ph [expr {$y + $BS($cell,ph,t)}] $x [expr {$x + $W}]
-        reg $phb [expr {$y + $BS($cell,phb,t)}] $x [expr {$x + $W}]
-        lassign $BS($cell,cap) c1 c2
-        keepout [expr {$x + $c1}] [expr {$y + 0.5}] [expr {$x + $c2}] [expr {$y + $BS($cell,H) - 0.5}] "$inst's capacitor"
-        lassign $BS($cell,join) j1 j2
-        keepout [expr {$x + $j1}] $y [expr {$x + $j2}] [expr {$y + $BS($cell,H)}] "$inst's joins"
-        lappend out [list $inst $cell $x $y $nets $ph $phb]
+        foreach {p n} $tnets { reg $n [expr {$y + $BS($cell,$p,t)}] $x [expr {$x + $W}] }
+        if {[info exists BS($cell,cap)]} {
+            lassign $BS($cell,cap) c1 c2
+            keepout [expr {$x + $c1}] [expr {$y + 0.5}] [expr {$x + $c2}] [expr {$y + $BS($cell,H) - 0.5}] "$inst's capacitor"
+            lassign $BS($cell,join) j1 j2
+            keepout [expr {$x + $j1}] $y [expr {$x + $j2}] [expr {$y + $BS($cell,H)}] "$inst's joins"
+        }
+        lappend out [list $inst $cell $x $y $nets $tnets]
         set x [expr {$x + $W + $gap}]
     }
     return $out
 }
 
 # Sizes of the cells
-bootsw_cell bootsw12 12 0
-bootsw_cell bootsw1 1 0
-bootsw_cell refsw1 1 1
+bootsw_cell bootsw12 12
+bootsw_cell bootsw1 1
+nswpair_cell nswpair 1 0.15
 
 cellname create th_core
 load th_core
@@ -639,12 +691,11 @@ set XPV 2.6
 set X0 0.4
 set XE 700.0
 
-# Row A' (16 cells, the widest row) sets the axis XC; every row is centred on
-# it, p left, n right
+# Row A' (12 cells, the widest row) sets the axis XC; every row is centred on
+# it, p left, n right. XS24 holds XS2 and XS4, XS68 holds XS6 and XS8.
 set GAPA 4.0
-set rowa {XS1P bootsw1 XS3P bootsw1 XS2P bootsw1 XS4P refsw1 XS5P bootsw1 XS7P bootsw1
-    XS6P bootsw1 XS8P refsw1 XS8N refsw1 XS6N bootsw1 XS7N bootsw1 XS5N bootsw1
-    XS4N refsw1 XS2N bootsw1 XS3N bootsw1 XS1N bootsw1}
+set rowa {XS1P bootsw1 XS3P bootsw1 XS5P bootsw1 XS7P bootsw1 XS24P nswpair XS68P nswpair
+    XS68N nswpair XS24N nswpair XS7N bootsw1 XS5N bootsw1 XS3N bootsw1 XS1N bootsw1}
 set wA [expr {-$GAPA}]
 foreach {i c} $rowa { set wA [expr {$wA + $BS($c,W) + $GAPA}] }
 set XA0 9.0
@@ -715,25 +766,24 @@ foreach {n dx} {vss -78.0 vdd -77.0 vss 78.0 vdd 77.0} { colspan $n [expr {$XC +
 # Row A': the CMFB switches, one row
 set ents {}
 foreach {inst cell} $rowa {
-    set b [string index $inst 2]; set s [string index $inst 3]
+    set b [string range $inst 2 end-1]; set s [string index $inst end]
     set o [expr {$s eq "P" ? "outp" : "outn"}]
     set r [string tolower $s]
     switch $b {
-        1 { lappend ents [list $inst $cell "vin vcmo vout ro$r vdd vdd vss vss" p1 p1b] }
-        2 { lappend ents [list $inst $cell "vin vbcm vout rc$r vdd vdd vss vss" p1 p1b] }
-        3 { lappend ents [list $inst $cell "vin $o vout ro$r vdd vdd vss vss" p2 p2b] }
-        4 { lappend ents [list $inst $cell "ref vbcm a ctrl b rc$r vdd vdd vss vss" p2 p2b] }
-        5 { lappend ents [list $inst $cell "vin vcmo vout ro${r}b vdd vdd vss vss" p2 p2b] }
-        6 { lappend ents [list $inst $cell "vin vbcm vout rc${r}b vdd vdd vss vss" p2 p2b] }
-        7 { lappend ents [list $inst $cell "vin $o vout ro${r}b vdd vdd vss vss" p1 p1b] }
-        8 { lappend ents [list $inst $cell "ref vbcm a ctrl b rc${r}b vdd vdd vss vss" p1 p1b] }
+        1 { lappend ents [list $inst $cell "vin vcmo vout ro$r vdd vdd vss vss" {ph p1 phb p1b}] }
+        3 { lappend ents [list $inst $cell "vin $o vout ro$r vdd vdd vss vss" {ph p2 phb p2b}] }
+        5 { lappend ents [list $inst $cell "vin vcmo vout ro${r}b vdd vdd vss vss" {ph p2 phb p2b}] }
+        7 { lappend ents [list $inst $cell "vin $o vout ro${r}b vdd vdd vss vss" {ph p1 phb p1b}] }
+        24 { lappend ents [list $inst $cell "va vbcm pl rc$r vc ctrl vss vss" {g1 p1 g2 p2}] }
+        68 { lappend ents [list $inst $cell "va vbcm pl rc${r}b vc ctrl vss vss" {g1 p2 g2 p1}] }
     }
 }
 set ra [bsrow $ents $XA0 $yAp0 $GAPA]
-# CMFB capacitors in row B, three under cells 3 to 5 of row A', three mirrored
+# CMFB capacitors in row B, three under the left parts of cells 0 to 2 of
+# row A' (clear of its columns), three mirrored
 set cxs {}
-foreach k {3 4 5} { lappend cxs [expr {[lindex $ra $k 2] + 10.0}] }
-foreach k {5 4 3} { lappend cxs [mir [expr {[lindex $ra $k 2] + 10.0}]] }
+foreach k {0 1 2} { lappend cxs [expr {[lindex $ra $k 2] + 10.0}] }
+foreach k {2 1 0} { lappend cxs [mir [expr {[lindex $ra $k 2] + 10.0}]] }
 set cxe [cmfbcap_draw $cxs {{rcpb ropb} {ctrl outp} {rcp rop} {rcn ron} {ctrl outn} {rcnb ronb}} \
     [expr {$SC(top) - 16.0}] $CA(ctrlo)]
 set hAp 0
@@ -745,27 +795,30 @@ set yA0 [expr {$y + 0.3}]
 # Row A: input, flip and reset switches
 set wB [expr {5 * $BS(bootsw12,W) + 4 * 3.0}]
 set rb [bsrow [list \
-    [list XSIP bootsw12 {vin vinp vout ap vdd vdd vss vss} p1 p1b] \
-    [list XSFP bootsw12 {vin outp vout ap vdd vdd vss vss} p2 p2b] \
-    [list XSR bootsw12 {vin outp vout outn vdd vdd vss vss} p1 p1b] \
-    [list XSFN bootsw12 {vin outn vout an vdd vdd vss vss} p2 p2b] \
-    [list XSIN bootsw12 {vin vinn vout an vdd vdd vss vss} p1 p1b]] [expr {$XC - $wB / 2.0}] $yA0 3.0]
+    [list XSIP bootsw12 {vin vinp vout ap vdd vdd vss vss} {ph p1 phb p1b}] \
+    [list XSFP bootsw12 {vin outp vout ap vdd vdd vss vss} {ph p2 phb p2b}] \
+    [list XSR bootsw12 {vin outp vout outn vdd vdd vss vss} {ph p1 phb p1b}] \
+    [list XSFN bootsw12 {vin outn vout an vdd vdd vss vss} {ph p2 phb p2b}] \
+    [list XSIN bootsw12 {vin vinn vout an vdd vdd vss vss} {ph p1 phb p1b}]] [expr {$XC - $wB / 2.0}] $yA0 3.0]
 set y [expr {$yA0 + $BS(bootsw12,H) + 0.8}]
 set y [chan CT $y {p1 p1b p2 p2b}]
 set yTop [expr {$y + 0.3}]
 
 
-# switch rows: clocks up to the channel above, signals and supplies down.
+# switch rows: clocks and gates up to the channel above, signals and supplies down.
 # XSR, on the axis: outp over its left part (past the capacitor), outn just
 # right of its joins
 foreach row [list $ra $rb] up [list CC CT] dn [list CA CC] {
     foreach c $row {
-        lassign $c inst cell x y nets ph phb
+        lassign $c inst cell x y nets tnets
         set xr [expr {$x + $BS($cell,W)}]
-        col $ph [expr {$xr - 1.0}] [expr {$y + $BS($cell,ph,t)}] [set ${up}($ph)]
-        col $phb [expr {$xr - 2.0}] [expr {$y + $BS($cell,phb,t)}] [set ${up}($phb)]
-        set xd [expr {$xr - 3.0}]
-        set xmin [expr {$x + [lindex $BS($cell,join) 1] + 0.7}]
+        set xt [expr {$xr - 1.0}]
+        foreach {p n} $tnets {
+            col $n $xt [expr {$y + $BS($cell,$p,t)}] [set ${up}($n)]
+            set xt [expr {$xt - 1.0}]
+        }
+        set xd [expr {$xr - $BS($cell,xd)}]
+        set xmin [expr {$x + $BS($cell,xmin)}]
         foreach {p n} $nets {
             set yp [expr {$y + $BS($cell,$p,b)}]
             if {$n eq "vinp" || $n eq "vinn"} {
@@ -794,7 +847,7 @@ foreach row [list $ra $rb] up [list CC CT] dn [list CA CC] {
     }
 }
 # through row A': channel B/A' up to channel A'/A, in the gaps, mirrored
-foreach {n k} {ap 4 outp 6} {
+foreach {n k} {ap 2 outp 1} {
     set c [lindex $ra $k]
     set xg [expr {[lindex $c 2] - $GAPA / 2.0}]
     col $n $xg $CA($n) $CC($n)

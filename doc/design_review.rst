@@ -1,0 +1,185 @@
+Design review
+=============
+
+Each case found by the reviews of the plan ("design review of the plan",
+R1-R11; the second review of the plan, case 1), of the first cut (D1-D12) and
+of the revised plan (E1-E5), with its severity, what was done, and the test or
+run that covers it. A bench named below is a bench of
+``signoff/clear-hold.toml`` unless another configuration is named; "CI" is the
+run of ``.ci/run`` that the README's results name, which also gives the
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1: AC benches settle at a false operating point
+     - high
+     - The loop benches no longer use a DC operating point: they measure the
+       loop gain in the time domain, in a long hold at the circuit's own state,
+       by voltage and then current tones injected at the loop-break ports
+       (``clearhold.loopgain``). ``ota_dc`` keeps its comparison of operating
+       point and transient and reports no gain beyond 5 mV.
+     - ``loop`` and ``cmloop`` at every corner, extracted core;
+       ``tests/cases/test_loopgain.py`` (known loops);
+       ``tests/cases/test_gp_bench.py`` (``ota_dc`` refuses)
+   * - R2: the model cannot come within 3 dB of the transistor SFDR
+     - high
+     - Not built yet: the model and its bench come with the next piece of
+       work, with the hold configuration's static transfer as its gain.
+     - pending ``model_sfdr_match``
+   * - R3: mid-rail switches near threshold at ss_cold, 1.62 V
+     - high
+     - Every mid-rail switch is bootstrapped; only the vcmi switches are plain
+       NMOS.
+     - ``bootsw`` rows ``bootsw_ron`` and ``bootsw_ron_spread`` at every
+       corner; ``loop`` and ``settling`` at ss_cold
+   * - R4: the trim DAC cannot saturate or steer
+     - high
+     - Long-L weak-inversion sinks on their own bias ``vbd``, a cascode and a
+       switch per bit and side, inverters inside ``trimdac``.
+     - ``dac`` rows ``dac_step`` and ``dac_monotonic``
+   * - R5: the GP's phase-margin bound was not a posynomial
+     - medium
+     - The bound uses the monomial ``gm1/C_L,min``; the expression code refuses
+       a posynomial denominator.
+     - ``tests/cases/test_gp_solver.py``
+   * - R6: the DAC's major carry sat where most trims land
+     - high
+     - Sign-magnitude DAC, code 0 adds no current; the procedure reads c-1, c
+       and c+1.
+     - ``trim`` (three corners, ten samples each); ``tests/cases/test_trim.py``
+   * - R7: CI cannot fit a trim search of separate transients
+     - medium
+     - One ngspice session a sample, stopped, read, re-coded and resumed.
+     - ``trim`` prints ``periods``; ``.ci/run`` prints its time
+   * - R8: "extracted core" left the core's switches and wiring out
+     - high
+     - ``th_core`` (switches, capacitors, OTA, CMFB and their wiring) is drawn
+       in ``layout/th_core.tcl``; every locked row but ``ota_gain`` and
+       ``sfdr_schematic`` runs on its extraction.
+     - ``signoff/th_core.toml`` (DRC, LVS, extraction, ``settling``); the rows
+       of ``signoff/clear-hold.toml``
+   * - R9: the clock budget sat at the wrong slow corner
+     - high
+     - Gap 1-3 ns, lead 0.5-1.5 ns, clk to p2 at most 8 ns, held at every
+       corner on the kit's extracted cells.
+     - ``clkgen`` rows ``clkgen_delay``, ``clkgen_gap``, ``clkgen_lead``,
+       ``clkgen_gap2``
+   * - R10: gain, beta and phase-margin budgets pulled against each other
+     - medium
+     - beta enters the GP as ``1/beta = 1 + Cp/Cs``; every constraint's margin
+       is reported.
+     - ``make gp`` (``doc/gp-report.md``); ``ota_dc`` at every corner
+   * - R11: the noise budget used the wrong kT/C
+     - medium
+     - NEF at most 3 is a GP constraint. The ``.noise`` estimate belongs to the
+       model.
+     - ``doc/gp-report.md`` (NEF margin); the model's ``sndr_db`` (next piece
+       of work)
+   * - Second review, case 1: the routed clock generator is never the one the
+       benches time
+     - high
+     - Not built yet: the RTL, its flow and the routed block come with the
+       next piece of work.
+     - pending ``clkgen_routed_timing`` and ``clkgen:spec:non_overlap``
+   * - D1: bootstrapped switches drain 0.7-0.8 pC from their driven node at
+       turn-off
+     - high
+     - A transmission gate on ph and phb between MIN and the bottom plate
+       opens at the ph edge, before MBD pulls the plate down; MBD at minimum
+       size, MIN and the gate at wsw/8, MCH at 0.75 wsw. The same cut is in
+       ``cmfb_refsw``.
+     - ``bootsw`` rows ``bootsw_charge_on``, ``bootsw_charge_off`` (at most
+       50 fC, wsw = 12, vin through 50 ohm and on 2 pF) and ``bootsw_stress``,
+       every corner
+   * - D2: the output common mode has no set level in track
+     - high
+     - The CMFB is double sampled, so it holds the common mode in both phases;
+       the outputs are shorted together in track. The bias block's replicas
+       balance the folded branches with ``ctrl`` at ``vbcm``.
+     - ``settling`` row ``output_cm_hold`` (within 5 mV of vcmo 80 ns into
+       hold), every corner
+   * - D3: the OTA's tail leaves saturation in hold at ss_cold
+     - high
+     - ``vcmi`` = 0.22 vdd; the tail's replica sits at the tail's own Vsd; the
+       GP asks 50 mV of tail margin at the new input common mode; ``ota_dc`` is
+       biased by ``blocks/bias.spice`` and prints every device's Vds - Vdsat.
+     - ``ota_dc`` row ``tail_headroom`` (at least 50 mV), every corner
+   * - D4: th_core cannot pass LVS, and the loop benches cannot run on its
+       extraction
+     - high
+     - No ideal element in ``th_core``; the loop breaks are its ports; no
+       bench names a net inside the drawn cell; ``p1eb`` is gone.
+     - LVS in ``signoff/th_core.toml``; ``loop`` and ``cmloop`` on the
+       extraction at every corner
+   * - D5: the GP sizes the OTA for a CMFB load that no longer exists
+     - medium
+     - The GP reads the CMFB's hold-phase capacitors from
+       ``blocks/cmfb.spice`` and was solved again.
+     - ``make gp`` (``doc/gp-report.md``, prediction against ngspice and every
+       margin)
+   * - D6: trim readings are taken before the part settles
+     - high
+     - The range ends, the final c-1, c, c+1 and the chosen code are read
+       until two successive readings agree within 0.05 mV.
+     - ``tests/cases/test_trim.py`` (a slowly settling part, an overshooting
+       part, a part that never settles); ``trim`` prints ``periods``
+   * - D7: the startup bench ignores the output common mode
+     - medium
+     - ``startup`` counts the differential and the common-mode outputs.
+     - ``startup`` at every corner
+   * - D8: power and the bias bench count the reference current twice
+     - low
+     - Each supply current is counted once, through ``vdd``.
+     - ``power``; ``bias`` row ``bias_power``
+   * - D9: benches drive the clock with no source impedance
+     - medium
+     - Every macro bench takes its clock from ``benches/common/stimulus.spice``
+       (50 ohm, 1 ns edges); the ``clkgen`` bench likewise. The unit benches
+       of a switch (``bootsw``, ``bias``'s load stand-ins) drive its gate
+       directly with 0.2 ns edges, as the clock generator's inv_4 drivers do.
+     - every macro bench; ``clkgen``
+   * - D10: nothing guards the DAC's major carry with mismatch
+     - high
+     - The ``dac`` bench runs fixed-seed mismatch samples.
+     - ``dac`` row ``dac_step`` (at most 0.3 LSB), five samples at tt, ss_cold
+       and ff_hot
+   * - D11: block budgets are judged by a script of the project's own
+     - medium
+     - ``clearhold/budgets.py`` is gone; the budgets are the project's own
+       rows in ``signoff/clear-hold.toml``.
+     - ``signoff run`` prints them
+   * - D12: the kit's standard cells are copied into the project without
+       junctions
+     - medium
+     - The copy and its generator are gone; the kit's cells come extracted from
+       the kit's layout (``parasitics = "c"``), and the delay chains were
+       re-tuned on them.
+     - ``clkgen`` at every corner
+   * - E1: a locked row with samples and no corners runs at typical only
+     - high
+     - The locked ``sfdr`` row lists the five corners, two samples each.
+     - ``sfdr``: five corners, two samples
+   * - E2: the CI budget does not close without the extraction's cost
+     - medium
+     - The slowdown was measured on ``sfdr`` at tt before the mismatch runs
+       went in; the extraction's fingers are joined; the trim bench is held to
+       fewer periods; the configurations run side by side.
+     - ``.ci/run`` prints its time and each configuration's
+   * - E3: a logic bench with no_corners gets no netlist
+     - medium
+     - Not built yet (next piece of work).
+     - pending ``logic_bench``, ``logic_reset``
+   * - E4: the model-moving fault cannot be caught on the gap row
+     - medium
+     - Not built yet (next piece of work).
+     - pending ``fault_circuit_model``
+   * - E5: lead and gap as SDC delay windows cannot hold at both flow corners
+     - medium
+     - Not built yet (next piece of work).
+     - pending ``flow_slack_slow``, ``flow_slack_fast``

@@ -138,3 +138,98 @@ Each failure met while designing clear-hold: its symptom, its cause and its fix.
   Fix: finger counts matched to 0.8 % in current per um.
 - **Printed values wrong.** Cause: ngspice `let c`, `let e` collide with the
   constants c and e. Fix: other names.
+
+## Review mends, corners and layout
+
+- **Bootstrapped switch drained 0.5-0.8 pC from vin at every turn-off.** Cause:
+  the bottom plate was pulled to vss while the gate, discharged late on
+  purpose, kept MIN on; the charge PMOS also pulled the top plate down while
+  MIN still tied the bottom plate to vin. Fix: a transmission gate (ph, phb)
+  between MIN and the bottom plate, which opens at the ph edge.
+- **A PMOS alone as that cut gave 241 ohm and 0.99 V Vgs at vin = 0.6 V.**
+  Cause: with its well at vdd, body effect kept it near threshold. Fix: the
+  NMOS half added.
+- **Gate to bottom plate at vdd + 0.44 V at turn-off, once the cut was in.**
+  Cause: with MIN no longer holding it, the bottom plate fell faster than the
+  gate could follow. Fix: MBD at the minimum size.
+- **Bottom plate floated up to 1.7 V with MBD driven from the delayed dn.**
+  Cause: MGU drove it through MGF. Fix: MBD stays on phb.
+- **A one-device gate pull-down to the bottom plate latched on.** Cause: MGF,
+  held on by the high gate, kept gp low. Fix: the cascode pull-down stays.
+- **Turn-on charge 50.9 fC at ff_hot.** Cause: gate-node capacitance of MCH,
+  MIN and the cut. Fix: MIN and the cut at wsw/8, MCH at 0.75 wsw (0.5 wsw let
+  the bottom plate dip and the stress reach vdd + 0.109 V at ss_cold).
+- **GP infeasible with the CMFB's real load (0.5 pF a side).** Cause: slew,
+  the starve ratio and the swing at ss_hot pulled against one another by 0.3 %.
+  Fix: the program's phase-margin target 70 -> 67 degrees, still above the
+  65 degree budget and computed with the conservative bound.
+- **Output common mode 66 mV off at ss_cold in ota_dc, outputs near the rail
+  with ideal replicas replaced by the bias block.** Cause: the PMOS mirror of
+  the bias block (w = 4, l = 2) could not carry 10 uA at ss_cold and 1.62 V,
+  so the sinks' gate leg ran 8 % high. Fix: the mirror at w = 16.
+- **Output common mode 20-30 mV low at every corner.** Cause: the sinks'
+  replica was two fingers against the OTA's 26; the kit's diffusion-length
+  model gives inner fingers ~7 % more current, and with 6 of 31 load fingers
+  on ctrl, 1 % of imbalance moved the common mode ~15 mV. Fix: finger counts
+  of tail, sinks, loads and cascodes in whole ratios to their replicas, the
+  load length capped at 2 um so that 14 of 21 fingers sit on ctrl, and the
+  vbn replica 1 % wider; the error is within 3.5 mV at every corner.
+- **vcmo dragged to 1.7 V at start-up with the outputs reset to vcmo.**
+  Cause: the floating ctrl started near 0 V, the loads ran full on, and the
+  OTA's common-mode current flowed through the reset switches into the
+  reference divider. Fix: the outputs are shorted together in track and the
+  CMFB is double sampled, so the common mode is held in both phases and no
+  DC current reaches vcmo.
+- **Loop bench could not run on an extracted core.** Cause: its operating
+  point held each conducting boost capacitor by servos on nets inside the
+  switches, which extraction renames. Fix: the loop gain is measured in the
+  time domain in a long hold, by voltage and current tones injected at the
+  loop-break ports.
+- **Loop bench: ngspice parse error in the tone sum.** Cause: a continuation
+  line's leading + is taken as the continuation mark, not as the operator.
+  Fix: each continued line ends with the operator.
+- **cmloop read 450 degrees.** Cause: the 0.5 MHz tone spanned one period of
+  the window, the drift terms absorbed it, and its phase unwrapped a turn.
+  Fix: tones span two periods or more, and the phase is read only at the two
+  tones around the crossover.
+- **settling: signoff flagged error_mv = 0.0008 as a unit slip.** Cause: the
+  figure is that small. Fix: the bench lists it as printed.
+- **clkgen delays 30-40 % longer on the kit's extracted cells.** Cause: the
+  copied kit netlists had no junction areas. Fix: lead sd3 + sd1, gap
+  2 sd3 + sd1, track edge sd3 + sd1.
+- **Kit cells listed with parasitics = "c" did not reach the clkgen bench.**
+  Cause: a listed clkgen brings its kit cells as plain netlists. Fix: clkgen is
+  not listed in the models configuration; decks include it.
+- **Layout: LVS opens on long paths.** Cause: a column matched its track by
+  comparing a raw y against a rounded one. Fix: a 0.01 um tolerance.
+- **Layout: outn shorted to ctrl.** Cause: a metal4 tab from a top plate crossed
+  the generator's metal4 strip of the bottom plate. Fix: top plates leave on
+  the side away from the strip.
+- **Layout: capm.11 and capm.2b_a errors.** Cause: metal3 tabs out of bottom
+  plates and via stacks within 1.34 um of capm. Fix: bottom plates leave
+  through the strip, row gaps 4.6 um, vias 1.4 um or more from capm.
+- **Layout: nwell.2a errors between PMOS rows.** Fix: 1 um more row space.
+- **Layout: 15 extra nets in the extraction.** Cause: the re-solved M4 row was
+  wider than the OTA's tracks. Fix: tracks span the widest row.
+- **Layout: LVS split vdd after the core was re-centred.** Cause: the OTA's
+  supply tracks no longer reached the edge columns, and nothing joined them to
+  the switch rows. Fix: supply risers from the OTA up to the channel's tracks.
+- **sfdr on the extraction read 78-86 dBc against 104 dBc on the schematic,
+  with isolated sample errors of 0.2-0.6 mV.** Cause: ngspice's default
+  reltol (1e-3) lets the held value carry errors of that size. A run at
+  reltol = 1e-4 read 97.7 dBc at tt. Fix: none in CI, where the default
+  tolerance is kept for time; the figures are stated with this floor.
+- **Extracted benches ran 3 times slower than the schematic.** Cause: Magic
+  writes each finger as its own device (715 against the schematic's 330).
+  Fix: `layout/merge.py` joins parallel fingers and capacitors.
+- **Output common mode 5-11 mV from vcmo 80 ns into hold, on the extraction
+  only.** Attempts: (1) the outputs reset to vcmo in track (dragged vcmo, see
+  above); (2) the double-sampled CMFB with the bias block's replicas trimmed
+  for balance: within 3.5 mV on the schematic, 10.9 mV at ss_hot extracted,
+  where every booster referenced to vbcm drew its turn-on charge from vbcm
+  and moved it 7-13 mV; (3) the vbcm- and ctrl-side CMFB switches made plain
+  NMOS and vbcm's decoupling moved to vss and made four times larger: 5.8 mV
+  at ss_cold and 4.9 mV at ff_hot; (4) twice the decoupling on vcmo: no
+  change. What is left is a common-mode step of about 20 mV at the hold edge,
+  from the switches' charge, decaying with the common-mode loop. The row
+  stays pending with its best figure.

@@ -2,17 +2,14 @@
 
 The architecture's ports and levels are the interface between blocks. Where the
 implementation departs from the architecture's section "Blocks", the change and
-its reason stand here.
+its reason are given here.
 
-| block | architecture | implementation | why |
+| block | architecture | implementation | reason |
 |---|---|---|---|
-| `ota` | `inp inn outp outn foldp foldn ctrl vbp vbpc vbnc vbn vdd vss` | `inp inn outp outn foldp foldn ctrl vbcm vbp vbpc vbnc vbn vdd vss` | The geometric program sizes the PMOS load sources at 150.66 um x 3.94 um a side (long L for the gain). With all of that gate on `ctrl` (~3.4 pF a side), the CMFB's capacitors were divided down 15-70x and the common-mode loop fell to ~0.3 MHz: the outputs stayed at the rail for ~20 periods after start-up. 25 of the 31 fingers now sit on `vbcm` (the nominal level of `ctrl`, which the bias block already made for the CMFB) and 6 on `ctrl`. |
-| `th_core` | wiring estimates of the core in `top/wireloads.spice` | the x and a nets' estimates are lines of `blocks/th_core.spice` | the x and a nets are internal to th_core; a netlist above it cannot reach them by port. They go with th_core's schematic when its extraction replaces it. |
-| `th_core` | — | 0 V test points `VTPP`, `VTPN` (OTA inputs) and `VTPC` (ctrl at the OTA) | the loop and cmloop benches inject Tian's probe through them; in use they carry the circuit's own currents and change nothing. |
-| `cmfb` | switches follow R3 | the hold-phase switch between Cr and ctrl is `cmfb_refsw`, a booster referenced to vbcm | a bootsw takes its boost charge from its driven side; with ctrl as that side it pulled the floating ctrl node 0.48 V off balance. |
-
-The GP report's own ngspice checks (`docs/gp-report.md`) simulate the OTA as
-the geometric program sized it, with each load source whole on one gate; in
-`blocks/ota.spice` the same width, length and fingers are split between vbcm
-and ctrl (above). The split changes no differential figure at DC; the
-`ota_dc` bench runs `blocks/ota.spice` itself.
+| `ota` | `inp inn outp outn foldp foldn ctrl vbp vbpc vbnc vbn vdd vss` | `inp inn outp outn foldp foldn ctrl vbcm vbp vbpc vbnc vbn vdd vss` | The load sources are split: 14 of their 21 fingers sit on `ctrl`, 7 on `vbcm`. The whole gate on `ctrl` would divide the CMFB's capacitors and slow the common-mode loop, while too small a share leaves the common mode tens of mV off for 1 % of current imbalance. |
+| `th_core` | `... p1 p1b p1e p1eb p2 p2b ...`, loop breaks inside | `vinp vinn outp outn xp xn xop xon ctrl ctrlo foldp foldn p1 p1b p1e p2 p2b vcmi vcmo vbcm vbp vbpc vbnc vbn vdd vss` | The loop-break points are port pairs (`xp`/`xop`, `xn`/`xon`, `ctrl`/`ctrlo`), joined in `top/clear_hold.spice`, so the drawn cell holds no ideal element. `p1eb` was unused and is gone. |
+| `top/clear_hold.spice` | one subcircuit | `clear_hold_open` (the macro with its loops open at the break ports) and `clear_hold`, which joins them | The loop benches instantiate `clear_hold_open` and put their injection sources between the port pairs. |
+| `clkgen` | `clk p1 p1b p1e p1eb p2 p2b vdd vss` | `clk p1 p1b p1e p2 p2b vdd vss` | Nothing used `p1eb`. |
+| `cmfb` | Cr charged in p1 and shared in p2 | two refresh capacitors a side, one charged while the other is shared, in each phase | The output common mode is held in track as well as in hold. The outputs are shorted together in track instead of being reset to `vcmo`: a reset to `vcmo` fed the OTA's common-mode current into the reference divider and dragged `vcmo` to 1.7 V after start-up. |
+| `bias` | `vcmi` = 0.28 vdd | `vcmi` = 0.22 vdd; the tail's replica has its drain one input-pair replica above `vcmi` | The tail keeps its headroom at ss_cold, and the replica copies the tail at the tail's own Vsd. |
+| `th_core` extraction | signoff's extraction | signoff's extraction with each transistor's fingers joined (`layout/merge.py`) | Magic writes every finger as a device; joined, the benches run faster on the same circuit. |
