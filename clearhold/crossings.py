@@ -15,6 +15,8 @@ import re
 import subprocess
 import sys
 
+from clearhold import kit
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "crossings")
 DOC = os.path.join(ROOT, "doc", "crossings.md")
@@ -64,15 +66,8 @@ def rows():
 
 
 def figures(log):
-    values = {}
-    for line in open(log, errors="replace"):
-        m = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if m:
-            try:
-                values[m.group(1)] = float(m.group(2))
-            except ValueError:
-                pass
-    return values
+    with open(log, errors="replace") as f:
+        return kit.printed_figures(f)
 
 
 def main(argv=None):

@@ -10,11 +10,27 @@ kit's slow .lib call.
 """
 import argparse
 import os
+import re
 import sys
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 RESCAP = {"typical": "res_typical__cap_typical", "high": "res_high__cap_high",
           "low": "res_low__cap_low"}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+def printed_figures(lines):
+    """Figures that an ngspice run printed as 'name = number'; the last wins."""
+    figs = {}
+    for line in lines:
+        m = _FIGURE.match(line)
+        if m:
+            try:
+                figs[m.group(1)] = float(m.group(2))
+            except ValueError:
+                pass
+    return figs
 
 
 def pdk_root():

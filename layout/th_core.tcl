@@ -171,6 +171,17 @@ proc mim {s x y} {
 # Row: boost capacitor, t-well PMOS, vdd-well PMOS, NMOS; gates up to the
 # top channel, sources and drains down to the bottom channel. Cell origin at
 # the lower left; BS(cell,net) gives the y of each exported track.
+# a cell's channels: bottom and top track heights around a device row of
+# height H; returns the row's centre
+proc channels {bot top H} {
+    global TR
+    set yr [expr {0.6 + [llength $bot] * 0.5 + 0.6 + $H / 2.0}]
+    set k 0
+    foreach n $bot { set TR($n,b) [expr {$yr - $H / 2.0 - 0.6 - $k * 0.5}]; incr k }
+    set k 0
+    foreach n $top { set TR($n,t) [expr {$yr + $H / 2.0 + 0.6 + $k * 0.5}]; incr k }
+    return $yr
+}
 proc c01 {v} { return [expr {round($v * 100.0) / 100.0}] }
 proc bootsw_cell {name wsw} {
     global PINX TR BS
@@ -201,11 +212,7 @@ proc bootsw_cell {name wsw} {
     # channels
     set bot [list vss bt m gp gd dn g t vdd vin vout]
     set top [list g ph phb dn gp vdd]
-    set yr [expr {0.6 + [llength $bot] * 0.5 + 0.6 + $H / 2.0}]
-    set k 0
-    foreach n $bot { set TR($n,b) [expr {$yr - $H / 2.0 - 0.6 - $k * 0.5}]; incr k }
-    set k 0
-    foreach n $top { set TR($n,t) [expr {$yr + $H / 2.0 + 0.6 + $k * 0.5}]; incr k }
+    set yr [channels $bot $top $H]
     cellname create $name
     edit
     load $name
@@ -279,11 +286,7 @@ proc nswpair_cell {name w l} {
     set H [expr {ceil([ringh n $w] * 100.0) / 100.0}]
     set bot {vss va pl vc}
     set top {g1 g2}
-    set yr [expr {0.6 + [llength $bot] * 0.5 + 0.6 + $H / 2.0}]
-    set k 0
-    foreach n $bot { set TR($n,b) [expr {$yr - $H / 2.0 - 0.6 - $k * 0.5}]; incr k }
-    set k 0
-    foreach n $top { set TR($n,t) [expr {$yr + $H / 2.0 + 0.6 + $k * 0.5}]; incr k }
+    set yr [channels $bot $top $H]
     cellname create $name
     edit
     load $name

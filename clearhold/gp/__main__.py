@@ -10,7 +10,6 @@ inside a trust region, until the sizes settle (a fixed count of rounds).
 import json
 import math
 import os
-import re
 import subprocess
 import sys
 
@@ -91,15 +90,7 @@ def run_deck(path, cwd):
     text = p.stdout + p.stderr
     with open(path[:-3] + ".log", "w") as f:
         f.write(text)
-    figs = {}
-    for line in text.splitlines():
-        m = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if m:
-            try:
-                figs[m.group(1)] = float(m.group(2))
-            except ValueError:
-                pass
-    return p.returncode, figs
+    return p.returncode, kit.printed_figures(text.splitlines())
 
 
 def verify(sizes, currents, shifts, log):
@@ -125,11 +116,8 @@ def verify(sizes, currents, shifts, log):
         p, c, tag, deck, log_f = procs.pop(0)
         rc = p.wait()
         log_f.close()
-        figs = {}
-        for line in open(deck[:-3] + ".log"):
-            m = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-            if m:
-                figs[m.group(1)] = float(m.group(2))
+        with open(deck[:-3] + ".log") as f:
+            figs = kit.printed_figures(f)
         figs["rc"] = rc
         sim[(c, tag)] = figs
         log(f"ngspice {c} {tag}: exit {rc}, gain {figs.get('gain_db')}, "

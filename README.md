@@ -159,6 +159,14 @@ simulated figure. The loop crossover at tt moved from 38.0 MHz on the
 schematic (design run, `signoff sim signoff/clear-hold.toml loop --schematic
 --corner tt`) to 31.1 MHz extracted (CI run).
 
+The extraction's cost was measured on the sfdr bench at tt, one run each, in
+design runs of `signoff sim … sfdr --corner tt --samples 0`. The schematic took
+163 s. Magic's extraction of the first drawn core, as written, took 485 s, 3.0
+times as long. The merged extraction that the benches use, of the next
+version of the core, took 273 s, 1.7 times as long. CI's
+budget was fitted to the merged figure: the trim bench reads each part in at
+most 40 periods, and the three configurations run side by side.
+
 Note that the sfdr figures are limited by ngspice's default tolerance
 (reltol = 1e-3), which leaves held samples with isolated errors of 0.2 to
 0.6 mV. A design run of the extracted sfdr bench at tt with reltol = 1e-4 read
