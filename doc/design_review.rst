@@ -103,7 +103,8 @@ figures.
        the outputs are shorted together in track. The bias block's replicas
        balance the folded branches with ``ctrl`` at ``vbcm``.
      - ``settling`` row ``output_cm_hold`` (within 5 mV of vcmo 80 ns into
-       hold), every corner
+       hold), every corner; missed at ss_cold on the extraction and pending,
+       with its attempts in ``doc/failures.md``
    * - D3: the OTA's tail leaves saturation in hold at ss_cold
      - high
      - ``vcmi`` = 0.22 vdd; the tail's replica sits at the tail's own Vsd; the
@@ -141,8 +142,8 @@ figures.
      - medium
      - Every macro bench takes its clock from ``benches/common/stimulus.spice``
        (50 ohm, 1 ns edges); the ``clkgen`` bench likewise. The unit benches
-       of a switch (``bootsw``, ``bias``'s load stand-ins) drive its gate
-       directly with 0.2 ns edges, as the clock generator's inv_4 drivers do.
+       of a switch (``bootsw``, and ``bias``'s stand-ins for the core's loads)
+       drive the switch gates directly, with 0.2 ns edges.
      - every macro bench; ``clkgen``
    * - D10: nothing guards the DAC's major carry with mismatch
      - high
