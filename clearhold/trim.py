@@ -111,7 +111,7 @@ def trim(read, full_scale=FULL_SCALE, settle_mv=SETTLE_MV, settle_reads=SETTLE_R
         raise TrimError("the trim code does not move the offset; no code chosen")
     if _sign(f_lo) == _sign(f_hi) and _sign(f_lo) != 0:
         code = lo if abs(f_lo) <= abs(f_hi) else hi
-        step = abs(get(code + (1 if code == lo else -1)) - readings[code])
+        step = abs(settled(code + (1 if code == lo else -1)) - readings[code])
         return TrimResult(code, readings[code], untrimmed, step, False,
                           dict(readings), count[0])
     # bisection on the sign of the reading; 0 is inside the bracket
