@@ -182,6 +182,18 @@ proc channels {bot top H} {
     foreach n $top { set TR($n,t) [expr {$yr + $H / 2.0 + 0.6 + $k * 0.5}]; incr k }
     return $yr
 }
+# a cell's channel tracks, each painted in metal2 across the pins it joins
+proc channel_stripes {bot top} {
+    global PINX TR
+    set nets {}
+    foreach n $bot { lappend nets $n,b }
+    foreach n $top { lappend nets $n,t }
+    foreach n $nets {
+        if {![info exists PINX($n)]} continue
+        set xs [lsort -real $PINX($n)]
+        hw m2 $TR($n) [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}]
+    }
+}
 proc c01 {v} { return [expr {round($v * 100.0) / 100.0}] }
 proc bootsw_cell {name wsw} {
     global PINX TR BS
@@ -256,14 +268,7 @@ proc bootsw_cell {name wsw} {
     # exported tracks run the full width
     foreach n [list ph phb vdd] { pin $n,t 0.2; pin $n,t [expr {$W - 0.2}] }
     foreach n [list vss vdd vin vout] { pin $n,b 0.2; pin $n,b [expr {$W - 0.2}] }
-    set nets {}
-    foreach n $bot { lappend nets $n,b }
-    foreach n $top { lappend nets $n,t }
-    foreach n $nets {
-        if {![info exists PINX($n)]} continue
-        set xs [lsort -real $PINX($n)]
-        hw m2 $TR($n) [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}]
-    }
+    channel_stripes $bot $top
     foreach n [array names TR] { set BS($name,$n) [r5 $TR($n)] }
     set BS($name,W) [r5 $W]
     set BS($name,H) [r5 [expr {$TR(vdd,t) + 0.6}]]
@@ -306,14 +311,11 @@ proc nswpair_cell {name w l} {
     }
     # room for four columns down at a 1 um pitch
     set W [expr {max($x + 0.6, 5.4)}]
-    set nets {}
-    foreach n $bot { lappend nets $n,b }
-    foreach n $top { lappend nets $n,t }
-    foreach n $nets {
-        pin $n 0.2; pin $n [expr {$W - 0.2}]
-        set xs [lsort -real $PINX($n)]
-        hw m2 $TR($n) [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}]
+    foreach n [concat $bot $top] {
+        set side [expr {[lsearch -exact $bot $n] >= 0 ? "b" : "t"}]
+        pin $n,$side 0.2; pin $n,$side [expr {$W - 0.2}]
     }
+    channel_stripes $bot $top
     foreach n [array names TR] { set BS($name,$n) [r5 $TR($n)] }
     set BS($name,W) [r5 $W]
     set BS($name,H) [r5 [expr {$TR(g2,t) + 0.6}]]
