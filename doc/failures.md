@@ -233,3 +233,15 @@ Each failure met while designing clear-hold: its symptom, its cause and its fix.
   change. What is left is a common-mode step of about 20 mV at the hold edge,
   from the switches' charge, decaying with the common-mode loop. The row
   stays pending with its best figure.
+- **CMFB switches at wsw = 1 over the stress limit (vdd + 0.19 V at
+  ss_cold).** The unit bench checked only wsw = 12, and one of its stress
+  sums read the wrong gate (phb for dn) and left out the inverter pair. Cause:
+  at the ph rise the charge of gp and the cut empties into the floating bottom
+  plate and lifts t, while g is pulled below vss; at turn-off a 0.42 um MPG
+  lets g lag t. Fix: width floors that bite only at small wsw (MCH 5 um, MPG
+  0.84 um, MGC 1.5 um, MGP 2.5 um), and wsw = 1 instances in the bench. A
+  larger boost capacitor floor and a longer MGK both made it worse.
+- **Layout: the script's own spacing check stopped the build ("column outn
+  meets column vss").** Cause: after the CMFB row shrank, pass-through columns
+  were left in gaps that now sat on the output-short switch's vss column. Fix:
+  those columns moved to gaps outside that switch's span.
