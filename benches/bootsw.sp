@@ -1,41 +1,18 @@
-bootsw unit bench: Ron versus vin, charge drawn from vin, worst device stress, pedestal and leakage
-* Plain deck for signoff; bootsw is not a listed cell (it is part of th_core's
-* schematic), so the deck includes its file; {vdd} is set per corner.
-* ph: off 0-100 ns (boost capacitor charges), on 100-200 ns, off 200-400 ns.
-* Sizes as used in th_core: input switches wsw = 12, flip switches wsw = 12,
-* output reset wsw = 12, CMFB switches wsw = 1.
-* Ron: vout held 10 mV below vin by a source; Ron = 10 mV / I at 190 ns.
-* Stress: gate-source, gate-drain, drain-source of every device of three
-* instances (a tracking input switch, a switch that closes onto a full-scale
-* step and then holds, a flip switch that closes onto a 0.3 V step), maximum over the whole transient.
-* Small switches (wsw_cm, the CMFB's): the same stress over every device of
-* a bootsw closing onto 0.25 pF that sits 0.3 V below its 1.2 V input, one
-* closing onto 0.25 pF 0.3 V above its 0.6 V input. Their driven sides come
-* through 50 ohm and a 0 V meter; the charge of each edge is taken as for
-* wsw = 12, less at turn-on the charge that the loads take to reach vin
-* (0.25 pF times their step); the worst magnitude of the two is printed.
-* Charge drawn from vin: a 0 V source (vm) in series with the vin pin carries
-* all the current the switch takes from its driven node. Its integral from
-* 1 ns before to 10 ns after each edge (ph rises at 100 ns, falls at 200 ns),
-* less the mean current of the 9 ns before that window times its length, is
-* the charge of that edge; positive is taken from vin. Cases at wsw = 12: vin
-* from an ideal source through 50 ohm at 0.6, 0.9 and 1.2 V (the macro's
-* input), and vin on a 2 pF node fed through 10 kohm at 0.6 and 1.2 V (the
-* flip switch on the OTA output); vout on 1 pF returned to the same level
-* through 100 kohm, so no signal charge flows. The figures are the worst
-* magnitudes over the five cases.
-* Pedestal: a 1.2 V input sampled on 1 pF, held level minus input 2 ns after
-* ph falls. Leakage: droop of that 1 pF from 210 to 390 ns while the input
-* sits at 0.6 V (worst: 0.6 V across the off switch).
+* bootsw: switch unit bench
+
+* bootsw is not a listed cell, so the deck includes its file
 .include blocks/bootsw.spice
 .include blocks/cmfb.spice
+
+* switch sizes as in th_core and the CMFB
 .param wsw_in=12 wsw_fl=12 wsw_rs=12 wsw_cm=1
 
+* ph on from 100 to 200 ns, the boost capacitor charging before
 Vdd vdd 0 {vdd}
 Vph ph 0 PWL(0 0 100n 0 100.2n {vdd} 200n {vdd} 200.2n 0)
 Vphb phb 0 PWL(0 {vdd} 100n {vdd} 100.2n 0 200n 0 200.2n {vdd})
 
-* Ron of the input switch, vin 0.6 ... 1.2 V
+* Ron of the input switch, vin 0.6 to 1.2 V, vout held 10 mV below vin
 .param dv=0.01
 Vi1 i1 0 0.6
 Vo1 o1 0 {0.6-dv}
@@ -72,7 +49,8 @@ Vca ca 0 0.9
 Vcao cao 0 {0.9-dv}
 XCA ca cao ph phb vdd 0 bootsw wsw={wsw_cm}
 
-* charge cases: vin through 50 ohm
+* charge cases: vin through 50 ohm, vout on 1 pF returned to the same level
+* The meter vm carries all the current that the switch takes from vin.
 Vqa6 qa6s 0 0.6
 Rqa6 qa6s qa6n 50
 Vma6 qa6n qa6i 0
@@ -108,7 +86,7 @@ Cqbo12 qb12o 0 1p
 Rqbo12 qb12o qb12s 100k
 
 * stress instances
-* xs: input switch tracking a 2.5 MHz sine, 0.6-1.2 V, through 50 ohm, onto 1 pF
+* xs: input switch tracking a 2.5 MHz sine, 0.6 to 1.2 V, through 50 ohm, onto 1 pF
 Vs sg 0 SIN(0.9 0.3 2.5meg 0 0 0)
 Rs sg s_in 50
 XS s_in s_out ph phb vdd 0 bootsw wsw={wsw_in}
@@ -126,8 +104,7 @@ Cf f_out 0 2p
 Rf f_out fl 100k
 Vfl fl 0 0.9
 
-* small switches: xsu closes onto a load 0.3 V below its input, xsd onto one
-* 0.3 V above
+* small switches closing onto 0.25 pF, xsu's 0.3 V below its input, xsd's above
 Vsu su_s 0 1.2
 Rsu su_s su_n 50
 Vmsu su_n su_i 0
@@ -140,6 +117,7 @@ XSD sd_i sd_o ph phb vdd 0 bootsw wsw={wsw_cm}
 Csd sd_o 0 0.25p
 .ic v(su_o)=0.9 v(sd_o)=0.9
 
+* each device's largest terminal-pair voltage over xs, xq and xf
 Bmsw st_msw 0 V=max(max(max(max(abs(v(xs.g)-v(s_out)),abs(v(xs.g)-v(s_in))),abs(v(s_in)-v(s_out))),
 + max(max(abs(v(xq.g)-v(q_out)),abs(v(xq.g)-v(q_in))),abs(v(q_in)-v(q_out)))),
 + max(max(abs(v(xf.g)-v(f_out)),abs(v(xf.g)-v(f_in))),abs(v(f_in)-v(f_out))))
@@ -221,6 +199,8 @@ Bsmgp ss_mgp 0 V=max(max(max(abs(v(xsu.dn)-v(vdd)),abs(v(xsu.dn)-v(xsu.gd))),abs
 .control
 set num_threads=1
 tran 0.02n 400n
+
+* Ron at 190 ns
 meas tran i_1 find i(vo1) at=190n
 meas tran i_2 find i(vo2) at=190n
 meas tran i_3 find i(vo3) at=190n
@@ -260,11 +240,13 @@ echo "ron_flip_0v6_ohm = $&ron_flip_0v6"
 echo "ron_flip_1v2_ohm = $&ron_flip_1v2"
 echo "ron_reset_ohm = $&ron_reset"
 echo "ron_cmfb_ohm = $&ron_cmfb"
+
 * gate overdrive: Vgs of the main switch at 0.6 and 1.2 V in
 let vg1 = v(x1.g)-v(i1)
 let vg7 = v(x7.g)-v(i7)
 meas tran vgs_0v6 find vg1 at=190n
 meas tran vgs_1v2 find vg7 at=190n
+
 * worst stress per device over the whole transient
 meas tran stress_msw_v max v(st_msw)
 meas tran stress_mch_v max v(st_mch)
@@ -327,6 +309,7 @@ end
 let smargin = smax - v(vdd)[0]
 echo "stress_max_v = $&smax"
 echo "stress_over_vdd_v = $&smargin"
+
 * worst stress of the small switches
 meas tran stress_small_msw_v max v(ss_msw)
 meas tran stress_small_mch_v max v(ss_mch)
@@ -389,7 +372,10 @@ end
 let ssmargin = ssmax - v(vdd)[0]
 echo "stress_small_max_v = $&ssmax"
 echo "stress_small_over_vdd_v = $&ssmargin"
-* charge drawn from vin at each edge
+
+* charge drawn from vin at each edge, positive taken from vin
+* Integrate from 1 ns before to 10 ns after the edge, less the mean current of
+* the 9 ns before that window, and print the worst of the five cases.
 meas tran i0_a6 avg i(vma6) from=90n to=99n
 meas tran q0_a6 integ i(vma6) from=99n to=110n
 meas tran i1_a6 avg i(vma6) from=190n to=199n
@@ -458,7 +444,8 @@ echo "charge_on_2p_1v2_fc = $&qon_b12"
 echo "charge_off_2p_1v2_fc = $&qoff_b12"
 echo "charge_on_fc = $&qon"
 echo "charge_off_fc = $&qoff"
-* charge of the small switches; at turn-on less the bootsw loads' own step
+
+* charge of the small switches, at turn-on less the charge of the load's own step
 meas tran i0_su avg i(vmsu) from=90n to=99n
 meas tran q0_su integ i(vmsu) from=99n to=110n
 meas tran i1_su avg i(vmsu) from=190n to=199n
@@ -489,7 +476,8 @@ echo "charge_small_on_up_fc = $&qon_sd"
 echo "charge_small_off_up_fc = $&qoff_sd"
 echo "charge_small_on_fc = $&qson"
 echo "charge_small_off_fc = $&qsoff"
-* pedestal and leakage of the switch that samples 1.2 V
+
+* pedestal 2 ns after ph falls, and droop while the input sits at 0.6 V
 meas tran vq_on find v(q_out) at=199n
 meas tran vq_held find v(q_out) at=202n
 meas tran vq_a find v(q_out) at=210n

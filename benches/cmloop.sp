@@ -1,7 +1,10 @@
 * cmloop: common-mode hold-phase loop gain
 
+* clock periods, injection windows and tone amplitudes
 .param nwarm=8 tramp=0 tclkstop={nwarm*200n + 150n} tva={nwarm*200n + 200n} tlead=300n tw=2u
 .param tia={tva + tlead + tw + 100n} vamp=0.5m iamp=0.1u
+
+* tone sum
 .func tones(x) {sin(2*pi*1e+06*x + 0.1653) +
 + sin(2*pi*1.5e+06*x + 0.6614) + sin(2*pi*2e+06*x + 1.4881) +
 + sin(2*pi*2.5e+06*x + 2.6456) + sin(2*pi*3e+06*x + 4.1337) +
@@ -29,6 +32,8 @@ save v(ctrlo) v(mc) i(vmc) i(vmic)
 let tstart = tva + tlead
 let tstop = tia + tlead + tw
 tran 0.1n $&tstop $&tstart 0.1n
+
+* record at the break
 let vinj = v(mc) - v(ctrlo)
 wrdata loop.txt v(ctrlo) i(vmc) vinj i(vmic)
 

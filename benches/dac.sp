@@ -1,26 +1,26 @@
-* dac: DC transfer of the trim DAC (cells trimdac, bias) through all 32 codes
-* The folding nodes are voltage sources at 0.3 V, the middle of the level the
-* bias block gives them; the DAC's gate vbd comes from the bias block, fed by the
-* 10 uA reference. One DC sweep of a code source walks all 32 codes; the pins are
-* static levels (0 or vdd) decoded from it. Sinks into a node count positive.
-* Signed code: +m for t4 = 0 (current into foldp), -m for t4 = 1 (into foldn),
-* m = t3..t0. Net current Inet = I(foldp) - I(foldn) must rise by one unit per
-* signed step, from -15 to +15.
+* dac: trim DAC transfer through all 32 codes
+
+* DAC and bias block, folding nodes held at 0.3 V
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Xb iref vbp vbpc vbnc vbn vbd vbcm vcmo vcmi vdd 0 bias
 Xd foldp foldn t4 t3 t2 t1 t0 vbd vdd 0 trimdac
 Vfp foldp 0 dc 0.3 ac 1
 Vfn foldn 0 dc 0.3
+
+* code pins decoded from one swept source, static at 0 or vdd
 Vcode code 0 dc 0
 Bt0 t0 0 V = {vdd}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
 Bt1 t1 0 V = {vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
 Bt2 t2 0 V = {vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
 Bt3 t3 0 V = {vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
 Bt4 t4 0 V = {vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
+
 .control
 set num_threads=1
 dc vcode 0 31 1
+
+* net current into foldp less foldn, sinks counted positive
 let ip = -i(vfp)
 let in = -i(vfn)
 let inet = ip - in
@@ -29,7 +29,9 @@ if npts < 32
   echo "dac: DC sweep incomplete ($&npts points)"
   quit 1
 end
-* signed transfer, ordered from -15 (code 31) to +15 (code 15)
+
+* signed transfer, -15 (code 31) to +15 (code 15)
+* Signed code +m sets t4 = 0 (into foldp), -m sets t4 = 1, m = t3..t0.
 let s = vector(31)
 let k = 0
 while k < 15
@@ -42,6 +44,8 @@ while k < 16
   let s[15 + k] = inet[k]
   let k = k + 1
 end
+
+* steps, monotonicity, residual current and INL
 let lsb = (s[30] - s[0]) / 30
 let iu_ua = 1e6 * (ip[15] + in[31]) / 30
 let worst = 0
@@ -77,17 +81,17 @@ echo "carry_step_err_lsb = $&carry_lsb"
 echo "inl_lsb = $&inl"
 let vbd_v = v(vbd)[0]
 echo "vbd_v = $&vbd_v"
-* operating levels at full scale into foldp (code 15): cascode gate, sink drain,
-* cascode drain-source margin over the unit's own Vds
+
+* levels at full scale into foldp (code 15)
 let von_v = v(xd.von)[15]
 let s3_v = v(xd.s3)[15]
 let s0_v = v(xd.s0)[15]
 echo "von_v = $&von_v"
 echo "s3_v = $&s3_v"
 echo "s0_v = $&s0_v"
-* capacitance that the DAC adds at foldp, Im(Y)/omega: all four bits on foldp
-* (code 15) and all off (code 0), at 1 MHz (static), 31.6 MHz (loop crossover) and
-* 316 MHz (the folding-node pole)
+
+* capacitance added at foldp, Im(Y)/omega, all bits on and all off
+* read at 1 MHz, 31.6 MHz (loop crossover) and 316 MHz (folding-node pole)
 alter vcode dc = 15
 ac dec 2 1e6 1e9
 let cf = 1e15 * imag(-i(vfp)) / (2 * pi * frequency)
@@ -97,6 +101,7 @@ let cfold_on_300m_ff = cf[5]
 echo "cfold_on_ff = $&cfold_on_ff"
 echo "cfold_on_30m_ff = $&cfold_on_30m_ff"
 echo "cfold_on_300m_ff = $&cfold_on_300m_ff"
+
 alter vcode dc = 0
 ac dec 2 1e6 1e9
 let cg = 1e15 * imag(-i(vfp)) / (2 * pi * frequency)

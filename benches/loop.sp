@@ -1,7 +1,10 @@
 * loop: differential hold-phase loop gain
 
+* clock periods, injection windows and tone amplitudes
 .param nwarm=8 tramp=0 tclkstop={nwarm*200n + 150n} tva={nwarm*200n + 200n} tlead=100n tw=1u
 .param tia={tva + tlead + tw + 100n} vamp=0.5m iamp=0.2u
+
+* tone sum
 .func tones(x) {sin(2*pi*2e+06*x + 0.0000) + sin(2*pi*4e+06*x + 0.1309) +
 + sin(2*pi*6e+06*x + 0.5236) + sin(2*pi*8e+06*x + 1.1781) +
 + sin(2*pi*1e+07*x + 2.0944) + sin(2*pi*1.3e+07*x + 3.2725) +
@@ -34,6 +37,8 @@ save v(xop) v(mp) i(vmp) i(vmip)
 let tstart = tva + tlead
 let tstop = tia + tlead + tw
 tran 0.1n $&tstop $&tstart 0.1n
+
+* record at the break
 let vinj = v(mp) - v(xop)
 wrdata loop.txt v(xop) i(vmp) vinj i(vmip)
 

@@ -1,14 +1,8 @@
-* ota_dc: OTA open-loop DC gain at the output common mode
+* ota_dc: OTA open-loop gain at the output common mode
 
-* The OTA is biased by the bias block. Its loops are closed at DC only: a
-* differential servo through 1 GH inductors nulls the differential output, and
-* an ideal common-mode loop on ctrl holds the output common mode at vcmo. The
-* AC input reaches the gates through 1 F. The operating point is compared with
-* a transient of the same circuit (servo made fast) and no gain is reported
-* when they differ by more than 5 mV.
 .param vod_target=0
 
-* supplies: the OTA alone on vdd_ota, the bias block and references apart
+* supplies, the OTA alone on vdd_ota
 Vdd vdd_ota 0 {vdd}
 Vddb vddb 0 {vdd}
 Iref vddb iref 10u
@@ -17,7 +11,7 @@ XBIAS iref vbp vbpc vbnc vbn vbd vbcm vcmo vcmi vddb 0 bias
 * ideal common-mode loop: ctrl = vbcm + (output CM - vcmo), inside the rails
 Bcm ctrl 0 V = min(max(v(vbcm) + ((v(outp)+v(outn))/2 - v(vcmo)), 0), v(vddb))
 
-* DC-only differential servo about vcmi
+* differential servo about vcmi, closed at DC only
 Bfbp fbp 0 V = v(vcmi) - 0.5*(v(outp)-v(outn)-vod_target)
 Bfbn fbn 0 V = v(vcmi) + 0.5*(v(outp)-v(outn)-vod_target)
 Lfbp inp fbp 1G
@@ -29,12 +23,15 @@ Cacn inn acn 1
 Vacp acp 0 dc 0 ac 0.5
 Vacn acn 0 dc 0 ac 0.5 180
 
+* OTA and its hold-phase load
 XOTA inp inn outp outn foldp foldn ctrl vbcm vbp vbpc vbnc vbn vdd_ota 0 ota
 CLp outp 0 2.55p
 CLn outn 0 2.55p
 
 .control
 set num_threads=1
+
+* operating point
 op
 let op_outp = v(outp)
 let op_outn = v(outn)
@@ -67,7 +64,8 @@ print sat
 echo "tail_margin_mv = $&tail_margin_mv"
 echo "sat_min_mv = $&sat_min_mv"
 
-* transient with the servo made fast: where the circuit really rests
+* Check the operating point against a transient with the servo made fast, and
+* report no gain if they differ by more than 5 mV.
 alter lfbp = 1e-9
 alter lfbn = 1e-9
 alter cacp = 1e-15

@@ -16,7 +16,7 @@ set num_threads=1
 save i(vdd)
 tran 0.2n 2.8u 0 0.5n
 
-* average over 4 whole periods after 10 of start-up; i(vdd) carries iref too
+* average over 4 periods after 10 of start-up, iref included
 meas tran idd avg i(vdd) from=2u to=2.8u
 let idd_ua = -1e6 * idd
 let power_mw = -1e3 * vsup * idd

@@ -1,14 +1,12 @@
 * settling: hold-phase settling after a full-scale step
 
-* The clock runs 12 periods, the input steps from -0.6 V to +0.6 V
-* differential in the track phase of period 12, and that period's hold (edge
-* at the pin 2.5005 us) is stretched so that the final value can be read
-* 480 ns after the edge.
+* Stop the clock in the hold of period 12 (edge at the pin at 2.5005 us), so
+* that the final value can be read 480 ns after the edge.
 .param tclkstop=2.55u tramp=0
 .include benches/common/macro.spice
 .include benches/common/stimulus.spice
 
-* full-scale step at 2.42 us
+* full-scale step at 2.42 us, in the track phase of period 12
 Vsp sp 0 pwl(0 {vdd/2-0.3} 2.42u {vdd/2-0.3} 2.421u {vdd/2+0.3})
 Vsn sn 0 pwl(0 {vdd/2+0.3} 2.42u {vdd/2+0.3} 2.421u {vdd/2-0.3})
 
@@ -29,6 +27,8 @@ meas tran n40 find v(outn) at=2.5405u
 meas tran vcmo80 find v(xdut.xmac.vcmo) at=2.5805u
 meas tran vcmofin find v(xdut.xmac.vcmo) at=2.9805u
 
+
+* differential error at 40 and 80 ns, common mode against vcmo
 let vfin = pfin - nfin
 let vcm80 = (p80 + n80)/2
 let error_mv = 1e3 * abs(p80 - n80 - vfin)

@@ -17,6 +17,8 @@ let nwarm = 10
 let npts = 64
 let tstop = (nwarm + npts) * 200e-9
 tran 0.2n $&tstop 0 0.5n
+
+* held samples 90 ns after each hold edge
 let samples = unitvec(64)
 let k = 0
 while k < npts
@@ -26,6 +28,8 @@ while k < npts
   let samples[k] = hp - hn
   let k = k + 1
 end
+
+* record for clearhold.spectrum
 setplot new
 let held = tran1.samples
 let idx = vector(64)

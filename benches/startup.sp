@@ -1,9 +1,6 @@
 * startup: macro from an empty start
 
-* The supply ramps in 200 ns and every node starts at 0 V (uic), so the CMFB,
-* boost and reference capacitors start empty. The input is a constant -0.4 V
-* differential. cycles is the first period from which every held sample, both
-* differential and common mode, stays within 1 mV of its last value.
+* supply ramp of 200 ns, every node and capacitor starting at 0 V (uic)
 .param tclkstop=1 tramp=200n
 .include benches/common/macro.spice
 .include benches/common/stimulus.spice

@@ -1,34 +1,32 @@
-* bias: reference mirror, OTA bias and references
+* bias: OTA bias and references
 
-* Every mirror leg carries the 10 uA reference. Each replica runs at its OTA
-* group's current density (same L, W scaled by 10 uA over the group's current),
-* so when the OTA is re-sized its replica widths here are rewritten with it.
 .subckt bias iref vbp vbpc vbnc vbn vbd vbcm vcmo vcmi vdd vss
+* Each replica copies its OTA group's L and current density at the 10 uA of a
+* leg, so its width must be rewritten whenever the OTA is re-sized.
 
-* reference leg: M4 replica master, M6 replica cascode
+* reference leg, M4 and M6 replicas
 XR1 iref vbnc r1 vss sky130_fd_pr__nfet_01v8 w=14.25 l=0.72 nf=3 ad=4.132 as=4.132 pd=29.08 ps=29.08
 XR2 r1 iref vss vss sky130_fd_pr__nfet_01v8 w=6.84 l=4.00 nf=2 ad=1.984 as=1.984 pd=14.26 ps=14.26
-* start-up clamp: carries the reference until vbnc is up, subthreshold after
+* start-up clamp, off once vbnc is up
 XR3 iref iref r1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* uncascoded feeder leg; conducts from the first microamp, so no start-up circuit.
-* The PMOS mirror is wide enough to stay saturated at ss_cold, 1.62 V.
+* feeder leg, uncascoded so that it needs no start-up
 XS1 s1 iref vss vss sky130_fd_pr__nfet_01v8 w=6.84 l=4.00 nf=2 ad=1.984 as=1.984 pd=14.26 ps=14.26
+* PMOS mirror, wide to stay saturated at ss_cold and low supply
 XS2 s1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* vbnc: M6 replica diode over a triode device at the folding-node level
+* vbnc: M6 replica over a triode device at the folding-node level
 XC1 vbnc s1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XC2 vbnc vbnc c1 vss sky130_fd_pr__nfet_01v8 w=14.25 l=0.72 nf=3 ad=4.132 as=4.132 pd=29.08 ps=29.08
 XC3 c1 vbnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* vbp: M0 replica whose drain sits where the tail sits in hold, one M1 replica
-* above vcmi, so the tail is copied at its own Vsd
+* vbp: M0 replica, drain at the tail's level through an M1 replica on vcmi
 XP1 p1 iref vss vss sky130_fd_pr__nfet_01v8 w=6.84 l=4.00 nf=2 ad=1.984 as=1.984 pd=14.26 ps=14.26
 XP2 vbp vbnc p1 vss sky130_fd_pr__nfet_01v8 w=14.25 l=0.72 nf=3 ad=4.132 as=4.132 pd=29.08 ps=29.08
 XP4 vbp vcmi tr tr sky130_fd_pr__pfet_01v8 w=24.45 l=0.42 nf=5 ad=7.09 as=7.09 pd=49.48 ps=49.48
 XP3 tr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=57.60 l=1.84 nf=12 ad=16.7 as=16.7 pd=115.8 ps=115.8
 
-* vbpc: M8 replica diode over a triode device at the load sources' Vsd
+* vbpc: M8 replica over a triode device at the load sources' Vsd
 XQ1 q1 iref vss vss sky130_fd_pr__nfet_01v8 w=6.84 l=4.00 nf=2 ad=1.984 as=1.984 pd=14.26 ps=14.26
 XQ2 vbpc vbnc q1 vss sky130_fd_pr__nfet_01v8 w=14.25 l=0.72 nf=3 ad=4.132 as=4.132 pd=29.08 ps=29.08
 XQ3 vbpc vbpc q2 vdd sky130_fd_pr__pfet_01v8 w=14.01 l=0.44 nf=3 ad=4.063 as=4.063 pd=28.6 ps=28.6
@@ -40,14 +38,15 @@ XM2 vbcm vbnc m1 vss sky130_fd_pr__nfet_01v8 w=14.25 l=0.72 nf=3 ad=4.132 as=4.1
 XM3 vbcm vbpc m2 vdd sky130_fd_pr__pfet_01v8 w=14.01 l=0.44 nf=3 ad=4.063 as=4.063 pd=28.6 ps=28.6
 XM4 m2 vbcm vdd vdd sky130_fd_pr__pfet_01v8 w=13.65 l=2.00 nf=3 ad=3.958 as=3.958 pd=27.88 ps=27.88
 
-* vbn: M4 replica diode fed from the PMOS mirror; 1 % wider than two of the
-* OTA's fingers, so that sinks and loads balance with ctrl at vbcm (the OTA's
-* inner fingers carry more than a replica's, the kit's diffusion-length model)
+* vbn: M4 replica fed from the PMOS mirror
 XN1 vbn s1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XN3 vbn vbnc n2 vss sky130_fd_pr__nfet_01v8 w=14.25 l=0.72 nf=3 ad=4.132 as=4.132 pd=29.08 ps=29.08
+* XN4 is 1 % wider than two OTA fingers, so that sinks and loads balance with
+* ctrl at vbcm. The OTA's inner fingers carry more current than a replica's
+* (the kit's diffusion-length model).
 XN4 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=6.91 l=4.00 nf=2 ad=2.003 as=2.003 pd=14.39 ps=14.39
 
-* vbd: trim DAC unit replica, drain at the folding-node level
+* vbd: 20 trim DAC units, drain at the folding-node level
 XD1 vbd s1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XD3 vbd vbnc d2 vss sky130_fd_pr__nfet_01v8 w=14.25 l=0.72 nf=3 ad=4.132 as=4.132 pd=29.08 ps=29.08
 XD4 d2 vbd vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 mult=20 m=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -111,8 +110,9 @@ XRB09 rb8 rb9 vss sky130_fd_pr__res_high_po w=1 l=4.33
 XRB10 rb9 rb10 vss sky130_fd_pr__res_high_po w=1 l=4.33
 XRB11 rb10 vss vss sky130_fd_pr__res_high_po w=1 l=4.33
 
-* reference decoupling, split between the rails in the divider's ratio so
-* that each reference starts at its level as the supply ramps
+* reference decoupling
+* Split it between the rails in the divider's ratio, so that each reference
+* starts at its level as the supply ramps.
 XKO1 vcmo vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=5
 XKO2 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=5
 XKI1 vcmi vdd sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 m=6

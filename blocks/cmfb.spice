@@ -1,18 +1,8 @@
-* cmfb: switched-capacitor common-mode feedback, double sampled
+* cmfb: double-sampled switched-capacitor CMFB
 
-* Cc joins each output to ctrl. Two refresh capacitors a side take turns: one
-* is charged to (vcmo, vbcm) while the other sits in parallel with Cc, so the
-* common mode is held in track and in hold alike. At balance no charge moves,
-* so ctrl - Vocm = vbcm - vcmo. A higher output common mode raises ctrl, which
-* turns the OTA's PMOS loads down: negative feedback.
-*
-* The switches on the output and vcmo sides sit mid-rail and are bootstrapped.
-* Those on the vbcm and ctrl sides are plain NMOS: vbcm and ctrl stay low
-* enough for 0.4 V of overdrive at every corner, and a booster there would draw
-* its charge from vbcm, whose shift appears one for one in the common mode.
 .subckt cmfb outp outn ctrl vcmo vbcm p1 p1b p2 p2b vdd vss
 
-* fixed capacitors, top plate on ctrl; the 250 fF unit of the sampling array
+* fixed capacitors, top plate on ctrl
 XCCP ctrl outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCCN ctrl outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
@@ -22,6 +12,10 @@ XCRP rcp rop sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCRN rcn ron sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCRPB rcpb ropb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCRNB rcnb ronb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* Bootstrap the switches on the output and vcmo sides, which sit mid-rail. The
+* vbcm and ctrl sides stay low enough for plain NMOS. A booster there would
+* draw its charge from vbcm, whose shift appears one for one in the common mode.
 
 * set a: refresh in track
 XS1P vcmo rop p1 p1b vdd vss bootsw wsw=1

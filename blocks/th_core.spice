@@ -11,17 +11,17 @@ XSIN vinn an p1 p1b vdd vss bootsw wsw=12
 XSFP outp ap p2 p2b vdd vss bootsw wsw=12
 XSFN outn an p2 p2b vdd vss bootsw wsw=12
 
-* output reset: shorts the outputs in track; the CMFB holds their level
+* output reset, shorting the outputs in track while the CMFB holds their level
 XSR outp outn p1 p1b vdd vss bootsw wsw=12
 
 * sampling capacitors, top plates on x
 XCS ap an xp xn sampcap
 
-* top plates to vcmi in track; p1e falling is the sampling instant
+* top plates to vcmi until the sampling instant, p1e falling
 XMCMP xp p1e vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCMN xn p1e vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* OTA; x and ctrl reach it through the loop-break ports xop, xon and ctrlo
+* OTA, reached from x and ctrl through the loop-break ports xop, xon and ctrlo
 XOTA xon xop outp outn foldp foldn ctrlo vbcm vbp vbpc vbnc vbn vdd vss ota
 
 * common-mode feedback

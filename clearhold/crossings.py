@@ -1,13 +1,4 @@
-"""Block benches at the crossings of the specification's ranges
-
-Runs each block's shortest bench once at corners that the locked set does not
-hold: slow devices cold at low supply, fast devices hot at low supply, and
-passives against transistors. The corners are added to a copy of the project's
-configuration under build/crossings, and the results are written to
-doc/crossings.md with the figures that the project's rows judge.
-
-    python3 -m clearhold.crossings [-j N]
-"""
+"""Block benches at corner crossings"""
 import argparse
 import glob
 import os
@@ -21,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "crossings")
 DOC = os.path.join(ROOT, "doc", "crossings.md")
 
+# corners outside the locked set: name, process, vdd, temp, passives, description
 CROSSINGS = [
     ("x_ss_cold", "ss", 1.62, -40, "high", "slow devices, cold, low supply, high passives"),
     ("x_ff_hot_low", "ff", 1.62, 125, "low", "fast devices, hot, low supply, low passives"),
@@ -34,6 +26,7 @@ BENCHES = {            # block: its shortest bench
 
 
 def config():
+    """A copy of the project's configuration with the crossings added."""
     base = open(os.path.join(ROOT, "signoff", "clear-hold.toml")).read()
     corners = []
     for name, process, vdd, temp, rc, _ in CROSSINGS:

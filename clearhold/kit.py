@@ -1,13 +1,4 @@
-"""Model headers of the SKY130 kit for the project's own ngspice runs.
-
-signoff writes its own header for the benches it runs; this module writes the
-same continuous-model includes for runs that signoff does not make (the device
-sweeps of the geometric program, block checks while designing). It avoids the
-kit's slow .lib call.
-
-    python3 -m clearhold.kit tt            # header for tt, typical R and C
-    python3 -m clearhold.kit ss --rescap high
-"""
+"""SKY130 model headers for the project's own ngspice runs"""
 import argparse
 import os
 import re
@@ -45,7 +36,10 @@ def pdk_root():
 
 
 def header(process="tt", rescap="typical", temp=27.0, vdd=1.8, seed=1):
-    """SPICE lines that load the kit's models for one corner."""
+    """SPICE lines that load the kit's models for one corner.
+
+    The continuous models are included directly, because the kit's .lib call
+    is slow. signoff writes its own header for the runs it makes."""
     if process not in PROCESSES:
         raise ValueError(f"unknown process corner {process!r}")
     if rescap not in RESCAP:

@@ -1,29 +1,4 @@
-"""Loop gain from a time-domain double injection.
-
-A loop held in one state (the hold phase, clock stopped) is broken at one point
-by a series voltage source and a shunt current source, as in Tian's method. The
-deck drives a sum of tones first through the voltage source and then through
-the current source, in two windows of one transient, and records at the break
-the node voltage v, the current i through the series source and the injected
-voltage and current. The phasor of each record at each tone comes from a least
-squares fit of the tones plus a slow drift (a quadratic in time), so the
-circuit's own droop in a long hold does not leak into the tones.
-
-With V1 = v/vinj, I1 = i/vinj from the voltage window and V2 = v/iinj,
-I2 = i/iinj from the current window, the return ratio is
-
-    T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) - V1 - I2))
-
-Phase margin is 180 degrees plus the phase of T where |T| falls through 1,
-interpolated linearly in log frequency between the two tones around it.
-Tones should span at least two periods of the window: the drift terms absorb
-part of a slower one.
-
-The deck writes, with wrdata, PLAN (t_voltage, t_current, window, tone
-multiples of 1/window) and DATA (v, i, vinj, iinj against time, as wrdata pairs).
-
-    python3 -m clearhold.loopgain PLAN DATA
-"""
+"""Loop gain from a time-domain double injection"""
 import argparse
 import math
 import sys
@@ -51,6 +26,10 @@ def read_columns(path, ncols):
 
 
 def read_plan(path):
+    """Window starts t_voltage and t_current, window length and tone frequencies.
+
+    Tones are whole multiples of 1/window. They should span at least two
+    periods of the window, because the drift terms absorb part of a slower one."""
     _, (values,) = read_columns(path, 1)
     if len(values) < 5:
         raise LoopError(f"{path}: a plan needs two window starts, a length and tones")
@@ -66,7 +45,10 @@ def read_plan(path):
 
 
 def phasors(t, y, freqs, start, length):
-    """Complex amplitude of each tone in y over [start, start + length]."""
+    """Complex amplitude of each tone in y over [start, start + length].
+
+    The fit includes a slow drift (a quadratic in time), so that the circuit's
+    own droop in a long hold does not leak into the tones."""
     sel = (t >= start) & (t <= start + length)
     if np.count_nonzero(sel) < 4 * len(freqs) + DRIFT_ORDER + 1:
         raise LoopError(f"too few points in the window at {start:g} s")
@@ -88,6 +70,11 @@ def phasors(t, y, freqs, start, length):
 
 
 def return_ratio(v1, i1, v2, i2):
+    """Tian's return ratio from the voltage window (V1 = v/vinj, I1 = i/vinj) and
+    the current window (V2 = v/iinj, I2 = i/iinj):
+
+        T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) - V1 - I2))
+    """
     return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) - v1 - i2))
 
 

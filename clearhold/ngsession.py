@@ -1,14 +1,9 @@
-"""An interactive ngspice session driven through a pipe, as a tester drives a part.
-
-The session loads a deck, runs a transient that stops at chosen times
-(`stop when time > T`, then `resume`), reads node voltages at each stop and
-alters sources in between. Every command is followed by an echoed marker, so
-each reply is read whole; ngspice's errors end the session with SessionError.
-"""
+"""Interactive ngspice session through a pipe"""
 import os
 import re
 import subprocess
 
+# echoed after every command, so that each reply is read whole
 MARK = "@@clearhold-done@@"
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -20,9 +15,8 @@ class SessionError(RuntimeError):
 class Session:
     def __init__(self, deck, cwd=None, log=None):
         self.log = open(log, "w") if log else None
-        # under signoff, ngspice's start-up file (SPICE_USERINIT_DIR) sets the
-        # kit's compatibility mode and one thread; elsewhere no start-up file
-        # is read and the session sets one thread itself
+        # Read signoff's start-up file where it is set, since it sets the
+        # kit's compatibility mode; elsewhere read none.
         args = ["ngspice", "-p"]
         if not os.environ.get("SPICE_USERINIT_DIR"):
             args.append("-n")

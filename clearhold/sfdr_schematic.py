@@ -1,13 +1,4 @@
-"""sfdr bench on the committed schematic of th_core
-
-The sfdr deck as signoff runs it takes th_core's extraction once the core is
-drawn. This command runs the same deck with th_core's committed schematic
-files instead: it writes the deck with signoff's header and netlist (the other
-cells), includes th_core's files by path, runs ngspice in the run folder and
-measures the held record with clearhold.spectrum.
-
-    python3 -m clearhold.sfdr_schematic        (under signoff, a command bench)
-"""
+"""sfdr bench on th_core's schematic"""
 import os
 import subprocess
 import sys
@@ -24,6 +15,7 @@ SCHEMATIC = ["blocks/bootsw.spice", "blocks/sampcap.spice", "blocks/ota.spice",
 
 
 def deck_text(header, netlist):
+    """The sfdr deck with th_core's schematic files in place of its extraction."""
     text = open(DECK).read()
     for line in (MACRO_INCLUDE, STIMULUS_INCLUDE):
         if line not in text:

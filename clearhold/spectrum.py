@@ -1,25 +1,4 @@
-"""SFDR, SNDR, THD, HD2 and HD3 of a coherent record of held samples.
-
-A coherent record holds N samples of a tone at bin k of an N-point DFT, k and N
-coprime, so that every sample meets the tone at another phase and each harmonic
-h falls on one bin: (h*k) mod N, folded into 0..N/2. No window is used: a
-coherent record has no leakage, and a record that leaks is refused.
-
-    P[m]   = |X[m]|^2, m = 1 .. N/2 (one-sided, DC left out)
-    SFDR   = 10 log10( P[k] / max_{m != k} P[m] )            dBc
-    SNDR   = 10 log10( P[k] / sum_{m != k} P[m] )            dB
-    THD    = 10 log10( sum_{h=2..9, distinct bins} P[b_h] / P[k] )   dBc
-    HDh    = 10 log10( P[b_h] / P[k] )                       dBc
-
-Refused, with a clear error: a record of the wrong length, a non-finite
-sample, a tone bin not coprime with N, a record whose largest tone is not at
-bin k, and a record that is not coherent (a sine fitted with free frequency
-lands more than COHERENCE_TOL bins from k).
-
-Command line (used by the sfdr benches on their held-sample file):
-
-    python3 -m clearhold.spectrum FILE --points 64 --bin 31
-"""
+"""Spectrum of a coherent record of held samples"""
 import argparse
 import math
 import sys
@@ -59,7 +38,18 @@ def _fitted_bin(x, k):
 
 
 def analyse(record, points, tone_bin):
-    """Measure a coherent record; return a dict of figures (dB)."""
+    """Figures of a coherent record of N points with its tone at bin k (dB).
+
+    k and N are coprime, so each harmonic h falls on one bin, (h*k) mod N folded
+    into 0..N/2. No window is used, because a coherent record has no leakage,
+    and a record that leaks is refused.
+
+        P[m]   = |X[m]|^2, m = 1 .. N/2 (one-sided, DC left out)
+        SFDR   = 10 log10( P[k] / max_{m != k} P[m] )            dBc
+        SNDR   = 10 log10( P[k] / sum_{m != k} P[m] )            dB
+        THD    = 10 log10( sum_{h=2..9, distinct bins} P[b_h] / P[k] )   dBc
+        HDh    = 10 log10( P[b_h] / P[k] )                       dBc
+    """
     x = np.asarray(record, dtype=float)
     if x.ndim != 1:
         raise RecordError("record must be one-dimensional")

@@ -1,33 +1,4 @@
-"""The production offset-trim procedure of clear-hold, as a tester runs it.
-
-The tester shorts both inputs to the common mode, reads the differential held
-output (the part's output offset, mV) at a trim code, and searches the
-sign-magnitude code of the trim DAC:
-
-    signed code s = -15 .. +15;  pins t4 = (s < 0), t3..t0 = |s| in binary
-    s = 0 (pins 00000 or 10000) adds no current: the untrimmed state
-
-The offset is monotonic in s, with a slope whose sign the procedure does not
-assume (the part may be wired with its inputs reversed). A reading taken
-"settled" is repeated at the same code until two successive readings agree
-within SETTLE_MV; the last one counts:
-
- 1. read s = 0 (the untrimmed offset) and both ends s = -15, +15, the ends
-    settled;
-    no sign change between the ends: the offset is beyond the DAC's range and
-    is reported as such, never as trimmed;
- 2. bisect the bracket [-15, 15] on the sign of the reading until its ends are
-    adjacent codes;
- 3. read c-1, c, c+1 around the better end c, settled, and keep the smallest
-    |offset|; a tie goes to the code of smaller magnitude (less DAC current),
-    then to the lower code;
- 4. the trim step is the largest change of the offset for one code step next
-    to the chosen code;
- 5. read the chosen code again, settled: that is the reported offset.
-
-A reading that is not a finite number, or one that does not settle within
-SETTLE_READS readings, stops the procedure with TrimError and no code is chosen.
-"""
+"""Offset-trim procedure, as a tester runs it"""
 import math
 from dataclasses import dataclass, field
 
@@ -41,7 +12,7 @@ class TrimError(RuntimeError):
 
 
 def pins(s):
-    """Trim pins (t4, t3, t2, t1, t0) of signed code s."""
+    """Trim pins (t4, t3, t2, t1, t0) of signed code s: t4 = (s < 0), t3..t0 = |s|."""
     if not -FULL_SCALE <= s <= FULL_SCALE or int(s) != s:
         raise ValueError(f"signed code {s} outside -{FULL_SCALE}..{FULL_SCALE}")
     s = int(s)
@@ -74,8 +45,12 @@ def _sign(v):
 
 
 def trim(read, full_scale=FULL_SCALE, settle_mv=SETTLE_MV, settle_reads=SETTLE_READS):
-    """Run the procedure; read(s) returns the offset (mV) at signed code s, one
-    clock period after the previous reading."""
+    """Choose the trim code. read(s) returns the offset (mV) at signed code s,
+    one clock period after the previous reading.
+
+    The slope's sign is not assumed, since a part may be wired with its inputs
+    reversed. A settled reading is repeated until two successive ones agree
+    within settle_mv."""
     readings = {}
     count = [0]
 
@@ -104,17 +79,21 @@ def trim(read, full_scale=FULL_SCALE, settle_mv=SETTLE_MV, settle_reads=SETTLE_R
     def get(s):
         return readings[s] if s in readings else take(s)
 
+    # read the untrimmed offset and both ends, settled
     untrimmed = take(0)
     lo, hi = -full_scale, full_scale
     f_lo, f_hi = settled(lo), settled(hi)
     if f_lo == f_hi:
         raise TrimError("the trim code does not move the offset; no code chosen")
+
+    # report an offset beyond the range as such, never as trimmed
     if _sign(f_lo) == _sign(f_hi) and _sign(f_lo) != 0:
         code = lo if abs(f_lo) <= abs(f_hi) else hi
         step = abs(settled(code + (1 if code == lo else -1)) - readings[code])
         return TrimResult(code, readings[code], untrimmed, step, False,
                           dict(readings), count[0])
-    # bisection on the sign of the reading; 0 is inside the bracket
+
+    # bisect on the sign of the reading, 0 inside the bracket
     while hi - lo > 1:
         mid = (lo + hi) // 2
         f_mid = get(mid)
@@ -125,15 +104,23 @@ def trim(read, full_scale=FULL_SCALE, settle_mv=SETTLE_MV, settle_reads=SETTLE_R
             lo, f_lo = mid, f_mid
         else:
             hi, f_hi = mid, f_mid
+
+    # read around the better end, settled, and keep the smallest offset
+    # A tie goes to the smaller magnitude, for less DAC current, then to the
+    # lower code.
     c = lo if abs(readings[lo]) <= abs(readings[hi]) else hi
     around = [s for s in (c - 1, c, c + 1) if -full_scale <= s <= full_scale]
     for s in around:
         settled(s)
     best = min(around, key=lambda s: (abs(readings[s]), abs(s), s))
+
+    # take the step as the largest change next to the chosen code
     neighbours = [s for s in (best - 1, best + 1) if -full_scale <= s <= full_scale]
     for s in neighbours:
         if s not in around:
             settled(s)
     step = max(abs(readings[s] - readings[best]) for s in neighbours)
+
+    # read the chosen code again, settled
     offset = settled(best)
     return TrimResult(best, offset, untrimmed, step, True, dict(readings), count[0])

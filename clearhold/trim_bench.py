@@ -1,10 +1,4 @@
-"""Trim bench on the whole macro
-
-The macro runs with its inputs shorted to the common mode in one interactive
-ngspice session, which the trim procedure stops, reads, re-codes and resumes
-as a tester does; two short transients at -40 C and 125 C follow with the
-chosen code. Exits non-zero when a simulation fails or a reading is garbled.
-"""
+"""Trim bench on the whole macro"""
 import os
 import sys
 
@@ -86,6 +80,8 @@ def main():
     run = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+    # write the deck, then search the code and read it cold and hot
     deck = os.path.join(run, "trim.sp")
     with open(deck, "w") as f:
         f.write(DECK.format(header=os.environ["SIGNOFF_HEADER"],
@@ -107,6 +103,8 @@ def main():
         return 1
     finally:
         session.close()
+
+    # print the readings and figures
     for s in sorted(result.readings):
         print(f"reading {s:+3d} {result.readings[s]:+.4f} mV")
     print(f"offset_mv = {result.offset_mv:.5g}")

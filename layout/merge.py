@@ -1,19 +1,9 @@
-"""Merged netlist of an extraction
-
-Magic writes every finger of a transistor as a device of its own, and an
-extraction of th_core holds several hundred of them; ngspice's time grows with
-them. This script writes the same circuit with parallel elements joined:
-transistors of one model, gate, bulk, length and pair of source and drain nets
-become one device of nf fingers (widths, areas and perimeters added), capacitors
-between the same two nets become one, and devices whose terminals all sit on
-one net (dummies) are dropped. Nothing is estimated or left out otherwise.
-
-    python3 layout/merge.py build/extracted/th_core.spice build/extracted/th_core_merged.spice
-"""
+"""Merged netlist of an extraction"""
 import re
 import sys
 from collections import OrderedDict
 
+USAGE = "    python3 layout/merge.py build/extracted/th_core.spice build/extracted/th_core_merged.spice"
 SUMMED = ("w", "ad", "as", "pd", "ps")
 
 
@@ -26,6 +16,8 @@ def parse_params(words):
 
 
 def merge(lines):
+    """Join parallel elements, since Magic writes every finger as its own device
+    and ngspice's time grows with them. Nothing else is estimated or left out."""
     head, tail, mos, caps, other = [], [], OrderedDict(), OrderedDict(), []
     count = {"mos_in": 0, "cap_in": 0, "dropped": 0}
     inside = False
@@ -46,6 +38,8 @@ def merge(lines):
         if line.startswith("+"):
             raise ValueError(f"continuation lines are not handled: {line}")
         words = line.split()
+
+        # join capacitors between the same two nets
         if words[0][0] in "Cc" and len(words) == 4:
             count["cap_in"] += 1
             a, b = sorted(words[1:3])
@@ -54,6 +48,8 @@ def merge(lines):
                 continue
             caps[(a, b)] = caps.get((a, b), 0.0) + float(words[3])
             continue
+
+        # join transistors of one model, gate, bulk, length and source-drain pair
         model_at = next((i for i, w in enumerate(words) if "=" not in w and
                          re.match(r"sky130_fd_pr__[np]fet_", w)), None)
         if words[0][0] in "Xx" and model_at == 5:
@@ -75,6 +71,8 @@ def merge(lines):
                                      for k, v in params.items())
                 mos[key] = {"nodes": (d, g, s, b), "params": params, "nf": nf}
             continue
+
+        # drop dummies, whose terminals all sit on one net
         terminals = [w for w in words[1:] if "=" not in w][:-1]
         if len(terminals) >= 2 and len(set(terminals)) == 1:
             count["dropped"] += 1
@@ -95,7 +93,7 @@ def merge(lines):
 
 def main(argv):
     if len(argv) != 2:
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     with open(argv[0]) as f:
         lines = f.readlines()

@@ -1,4 +1,4 @@
-"""th_core layout plot: build/layout/th_core.gds to doc/th_core_layout.png."""
+"""th_core layout plot"""
 import sys
 import klayout.db as db
 import klayout.lay as lay

@@ -1,6 +1,4 @@
-# th_core: layout of the drawn core (switches, capacitors, OTA, CMFB)
-# Devices come from the kit's generators (magic::gencell_create); wiring is
-# painted metal and vias. Run by `make layout`; writes build/layout/th_core.gds.
+# th_core: layout of the drawn core
 
 # Sizes
 # sampling capacitor unit (blocks/sampcap.spice)

@@ -1,8 +1,6 @@
-* hold_loop: the macro held in hold with its loops open
+* hold_loop: the macro in a long hold, loops open
 
-* The clock runs nwarm periods and stops low; the loops are measured in that
-* long hold, at the circuit's own operating point, by voltage tones injected at
-* the break from tva and current tones from tia (clearhold.loopgain).
+* clock stopped low after nwarm periods; each deck injects tones at its break
 .include benches/common/macro.spice
 .include benches/common/stimulus.spice
 

@@ -1,12 +1,11 @@
-* clear_hold bench stimulus: supply, reference, clock and trim pins
+* stimulus: supply, reference, clock and trim pins
 
-* supply, ramped from 0 over tramp when a deck sets tramp > 0, and the
-* reference current, counted once through vdd
+* supply, ramped over tramp when tramp > 0, and the reference current
 Vdd vdd 0 pwl(0 {tramp > 0 ? 0 : vdd} {max(tramp, 1p)} {vdd})
 Iref vdd iref 10u
 
-* clock at 5 MS/s through 50 ohm, 1 ns edges, high = track; it stops low
-* (a long hold) at tclkstop, which each deck sets before this file with tramp
+* clock at 5 MS/s through 50 ohm, high in track, stopping low at tclkstop
+* Each deck must set tclkstop and tramp before it includes this file.
 Vclkp clkp 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
 Bclk clksrc 0 v = time < tclkstop ? v(clkp) : 0
 Rclk clksrc clk 50

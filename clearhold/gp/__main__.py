@@ -1,12 +1,4 @@
-"""make gp: sweeps, fits, the sequential geometric program, ngspice check, report.
-
-Writes build/gp/ (sweeps, solution.json, the sized OTA netlist, the check decks
-and their logs) and doc/gp-report.md.
-
-The program is solved with global fits first, then again with fits weighted
-around the last solution (a local monomial of each group's own operating point)
-inside a trust region, until the sizes settle (a fixed count of rounds).
-"""
+"""OTA sizing run (make gp)"""
 import json
 import math
 import os
@@ -41,6 +33,8 @@ def centers_of(x):
 
 
 def solve(results, log):
+    """Solve with global fits, then ROUNDS times with fits weighted around the
+    last solution (each group's own operating point) inside a trust region."""
     vdds = {c: D.CORNERS[c]["vdd"] for c in D.CORNERS}
     fits = group_fits(results)
     x0 = {v: (10.0 if v.startswith("W") else 0.5) for v in ota.variables()}
@@ -128,9 +122,12 @@ def verify(sizes, currents, shifts, log):
 def main():
     os.makedirs(OUT, exist_ok=True)
     lines = []
+
     def log(s):
         print(s, flush=True)
         lines.append(s)
+
+    # sweep, fit and solve
     log("device sweeps: nfet_01v8 and pfet_01v8 at " + ", ".join(D.CORNERS))
     results = D.run_sweeps(os.path.join(OUT, "sweeps"), jobs=2)
     global_fits = D.fit_all(results)
@@ -143,6 +140,7 @@ def main():
     m_used = margins(fits, x)
     m_refit = margins(refit, x)
 
+    # round the sizes and check them in ngspice
     sizes, currents = {}, {}
     ratios = N.source_ratios(x)
     for g in ota.GROUPS:
@@ -151,12 +149,15 @@ def main():
     vdds = {c: D.CORNERS[c]["vdd"] for c in D.CORNERS}
     pred = {c: ota.predict(refit, c, vdds[c], x) for c in D.CORNERS}
     ft = pred["tt"]["figures"]
+    # Shift each cascode gate by the tt Vdsat of the device below it plus 0.2 V,
+    # which covers margin, the cascode's body effect and the hot corners.
     shifts = dict(n=round(ft["vov4"] + 0.2, 3), p=round(ft["vov10"] + 0.2, 3))
     with open(os.path.join(OUT, "ota_gp.spice"), "w") as f:
         f.write("* ota sized by the geometric program (make gp); the project's block is\n"
                 "* the hand-written ota with these sizes\n" + N.ota_subckt(sizes))
     sim = verify(sizes, currents, shifts, log)
 
+    # write the solution and the report
     sol = dict(
         generator="python3 -m clearhold.gp (make gp)",
         units=dict(w="um", l="um", i="A"),

@@ -1,15 +1,4 @@
-"""Device data for the geometric program: ngspice sweeps and monomial fits.
-
-Each sweep is one ngspice DC sweep of the gate of many test devices, one for
-each (W, L) of a grid, all with the drain held at |Vds| = 0.4 V; the figures are
-read at the grid currents by interpolation in log(Id) along the sweep. Source and bulk are tied (no body effect; the cascodes see some, and
-that is one reason for the margins in the program).
-
-From the operating point each device gives gm, gds, Cgs (intrinsic plus
-overlap), Cgd (intrinsic plus overlap), Cdb (drain junction with the project's
-ad/pd) and Vov (the model's Vdsat), and |Vgs|. Each figure is fitted by least
-squares in logs as a monomial c * W^a * L^b * I^d (W, L in um, I in A).
-"""
+"""Device sweeps and monomial fits for the geometric program"""
 import math
 import os
 import re
@@ -18,7 +7,7 @@ import numpy as np
 
 from clearhold import kit
 
-# Corners of the sweeps: the specification's row temperatures and supplies.
+# sweep corners
 CORNERS = {
     "tt": dict(process="tt", rescap="typical", temp=27.0, vdd=1.8),
     "ss_cold": dict(process="ss", rescap="high", temp=-40.0, vdd=1.62),
@@ -31,6 +20,8 @@ W_GRID = (1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0, 200.0, 500.0, 1000.0)  # um
 L_GRID = (0.15, 0.25, 0.5, 1.0, 2.0, 4.0)               # um
 I_GRID = (2e-6, 5e-6, 15e-6, 40e-6, 100e-6, 250e-6, 600e-6)  # A
 VDS = 0.4                                               # |Vds| of every test device, V
+# fitted figures: Cgs and Cgd with overlap, Cdb at the project's ad/pd,
+# vov the model's Vdsat
 FIGURES = ("gm", "gds", "cgs", "cgd", "cdb", "vov", "vgs")
 PARAMS = ("gm", "gds", "cgs", "cgd", "cgso", "cgdo", "capbd", "vdsat", "vgs", "id", "vds")
 FINGER_W = 5.0      # um per finger at most: keeps each finger inside the kit's bins
@@ -56,7 +47,10 @@ VGS_MAX = 1.6       # V, largest |Vgs| swept (inside the 1.62 V supply)
 def sweep_deck(dev, corner, datafile):
     """One deck: every (W, L) device with its drain at |Vds| = VDS, the common
     gate swept from 0 to VGS_MAX; the operating-point figures of every device at
-    every gate step go to `datafile` (wrdata columns)."""
+    every gate step go to `datafile` (wrdata columns).
+
+    Source and bulk are tied. The cascodes' body effect is left to the
+    program's margins."""
     c = CORNERS[corner]
     model = DEVICES[dev]
     sign = 1.0 if dev == "n" else -1.0

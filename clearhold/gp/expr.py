@@ -1,21 +1,18 @@
-"""Monomials and posynomials over named positive variables.
-
-A monomial is c * prod(x_j ^ a_j) with c > 0 and real exponents; a posynomial is
-a sum of monomials. Products, sums and positive powers of monomials stay in the
-class; a posynomial may be divided only by a monomial. Dividing by a posynomial
-of more than one term would leave the class (the problem would not be convex in
-logs, and an infeasibility certificate would no longer hold): it raises
-PosynomialDenominatorError, as the review asks (finding R5).
-"""
+"""Monomials and posynomials over named positive variables"""
 import math
 import numbers
 
 
 class PosynomialDenominatorError(TypeError):
-    """A posynomial of more than one term was used as a denominator."""
+    """A posynomial of more than one term was used as a denominator.
+
+    The quotient would leave the class: the problem would not be convex in logs,
+    and an infeasibility certificate would no longer hold."""
 
 
 class Monomial:
+    """c * prod(x_j ^ a_j), c > 0, real exponents."""
+
     __slots__ = ("c", "e")
 
     def __init__(self, c=1.0, e=None):
@@ -78,6 +75,8 @@ class Monomial:
 
 
 class Posynomial:
+    """A sum of monomials."""
+
     __slots__ = ("terms",)
 
     def __init__(self, terms):

@@ -1,9 +1,4 @@
-"""Netlists from a GP solution: the OTA subcircuit and its ngspice bench.
-
-The OTA's topology is the one of the project's ota block (ports inp inn outp
-outn foldp foldn ctrl vbp vbpc vbnc vbn vdd vss); the bench is the one of the
-ota_dc bench, with its bias replicas sized from the solution.
-"""
+"""OTA netlist and check bench from a GP solution"""
 import math
 
 from . import ota
@@ -70,8 +65,7 @@ def replicas(sizes, currents, shifts):
     """Bias replica lines of the bench: ideal currents into diode-connected
     replicas (width and current divided by REPLICA_K). A cascode gate is its
     replica diode's Vgs shifted by the Vds that the device below it needs
-    (shifts = dict(n=V, p=V): the GP's Vdsat of the sink or load source plus
-    twice the saturation margin)."""
+    (shifts = dict(n=V, p=V))."""
     k = REPLICA_K
     lines = []
     def dev(name, node, g, cur):
@@ -98,21 +92,8 @@ def replicas(sizes, currents, shifts):
     return "\n".join(lines) + "\n"
 
 
-BENCH_HEAD = """ota_dc: OTA open-loop differential DC gain, unity-gain frequency and phase margin
-* The OTA alone with 2.55 pF per side (C_L,eff of the hold phase). Loops are closed
-* at DC only (review finding R1): a differential servo through 1 GH inductors sets
-* the inputs so that the differential output sits at its target (zero: the output
-* at common mode), and an ideal behavioural common-mode feedback on ctrl holds the
-* output common mode at vdd/2. The AC input reaches the gates through 1 F
-* capacitors. The bench compares its operating point with a short transient of
-* the same circuit (its servo made fast, see below) and refuses to report (exit
-* code 1, no gain_db printed) when they differ by more than 5 mV.
-* Bias voltages come from ideal current sources into diode-connected replicas of
-* the OTA's devices (same L, width and current divided by 4), so that the bench
-* follows the corner. A cascode gate is its replica's Vgs shifted by the Vds that
-* the sink (or load source) below it needs: its Vdsat at tt (from the GP's figures)
-* plus 200 mV (margin, the cascode's body effect and the hot corners' Vdsat). Replica sizes follow the
-* OTA's groups as the geometric program sized them (the GP report, section Sizes).
+BENCH_HEAD = """ota_dc: OTA open-loop gain of a GP solution
+
 """
 
 BENCH_BODY = """.param vod_target = {vod}

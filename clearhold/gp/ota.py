@@ -1,26 +1,20 @@
-"""The folded-cascode OTA as a geometric program (the architecture, section
-"OTA sizing by geometric programming").
-
-Groups (one matched pair = one set of variables): M0 tail (PMOS), M1 input pair
-(PMOS), M4 NMOS sinks at the folding nodes, M6 NMOS cascodes, M8 PMOS cascodes,
-M10 PMOS load sources. Variables: W and L of each group (um), the current of one
-input device I1, the cascode branch current Ic (through M10, M8, M6) and the sink
-current I4 (A). The tail carries 2*I1. Every constraint is replicated at each
-corner's device fits.
-"""
+"""The folded-cascode OTA as a geometric program"""
 import math
 import os
 import re
 
 from .expr import Monomial, var
 
-GROUPS = {           # group: (device type, current as a function of the variables)
+# Variables: W and L of each group (um), the current I1 of one input device,
+# the cascode branch current Ic (through M10, M8, M6) and the sink current I4 (A).
+# A matched pair is one group, and every constraint is repeated at each corner.
+GROUPS = {           # group: device type
     "M0": "p", "M1": "p", "M4": "n", "M6": "n", "M8": "p", "M10": "p",
 }
 ROLE = {"M0": "tail", "M1": "input pair", "M4": "NMOS sinks", "M6": "NMOS cascodes",
         "M8": "PMOS cascodes", "M10": "PMOS load sources"}
 
-# fixed figures of the specification and the architecture
+# fixed figures
 CS = 1e-12            # sampling capacitor per side, F
 CL = 2e-12            # next stage per side, F (also C_L,min of the PM bound)
 MIM_F_PER_UM2 = 2e-15  # cap_mim_m3_1 at tt, on (w + 0.15 um)(l + 0.15 um)
@@ -35,17 +29,11 @@ F_MIN = 22.4e6        # closed-loop bandwidth at the slowest corner, Hz
 PM_DEG = 67.0         # phase-margin target of the GP
 SR = 40e6             # slew rate, V/s
 NEF_MAX = 3.0
-MARGIN = 0.075        # V of Vds above Vdsat for each device of the signal path: at
-                      # 0.05 V ngspice lost 8 dB of gain at the +/-0.3 V swing edge at
-                      # ss_hot (the held output's third harmonic, review finding R2);
-                      # 0.1 V is infeasible (phase one: the swing at ss_hot against
-                      # the NEF at ff_hot, the sinks' gm/Id pulled both ways)
+MARGIN = 0.075        # V of Vds above Vdsat for each device of the signal path
 TAIL_MARGIN = 0.05    # V for the tail, which carries no signal
 SWING = 0.3           # V per side around vcmo
 VCMI = 0.22           # input common mode as a fraction of vdd
-# The architecture's gain budget is 66 dB at tt and 64 dB at every corner; the
-# program keeps it: asking 1 dB more everywhere is infeasible (phase one names the
-# tail's headroom at ss_cold, the slew, the gain at ff_hot and the PM at ss_cold).
+# gain budget
 GAIN_DB = {"tt": 66.0}    # other corners: GAIN_DB_OTHER
 GAIN_DB_OTHER = 64.0
 STARVE = 1.2         # Ic / I1 at least: the cascodes keep current with all the tail on one side
@@ -122,7 +110,7 @@ def expressions(F, vdd):
     c_fold = (1 + DAC_FRAC) * (F["cgs6"] + F["cdb6"] + F["cdb4"] + F["cgd4"]
                                + F["cdb1"] + F["cgd1"]) + C_FOLDW
     c_pcas = F["cgs8"] + F["cdb8"] + F["cdb10"] + F["cgd10"] + C_PCASW
-    wu_hat = gm1 / CL                                       # monomial over-estimate (R5)
+    wu_hat = gm1 / CL                                       # monomial over-estimate
     inv_gain = (F["gds6"] * (F["gds4"] + F["gds1"]) / gm6 + F["gds8"] * F["gds10"] / gm8) / gm1
     return dict(cp=cp, c_out=c_out, cl_eff=cl_eff, inv_beta=inv_beta, c_fold=c_fold,
                 c_pcas=c_pcas, wu_hat=wu_hat, inv_gain=inv_gain)

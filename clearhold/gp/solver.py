@@ -1,14 +1,4 @@
-"""A geometric-program solver in log variables: barrier method with Newton steps.
-
-    minimize   f0(x)              f0, f_i posynomials
-    subject to f_i(x) <= 1, i = 1..m
-
-With x = exp(y) each log f is a convex log-sum-exp of affine functions of y.
-Phase one minimizes s subject to log f_i(y) <= s; its optimum s* < 0 gives a
-strictly feasible start, and s* > 0 certifies infeasibility: the dual variables
-of phase one (a nonnegative combination of the constraints that cannot all hold)
-name the binding constraints. Every loop is limited by counts.
-"""
+"""Geometric-program solver, barrier method in log variables"""
 import math
 import numpy as np
 
@@ -58,6 +48,10 @@ class _LSE:
 
 
 class Problem:
+    """minimize f0(x) subject to f_i(x) <= 1, f0 and f_i posynomials.
+
+    With x = exp(y) each log f is a convex log-sum-exp of affine functions of y."""
+
     def __init__(self, variables, objective, constraints):
         """variables: names; objective: posynomial; constraints: [(name, posynomial)]
         meaning posynomial <= 1."""
@@ -67,7 +61,7 @@ class Problem:
         self.cnames = [n for n, _ in constraints]
         self.cons = [_LSE(p, self.index) for _, p in constraints]
 
-    # -- barrier minimisation of t*f0(y) - sum log(-f_i(y) + s) --------------
+    # barrier: minimise t*f0(y) - sum log(-f_i(y) + s)
     def _barrier(self, y, t, with_s, max_newton=200):
         n = len(y)
         for _ in range(max_newton):
@@ -122,6 +116,9 @@ class Problem:
         return v
 
     def phase_one(self, y0, max_outer=40):
+        """Minimise s subject to log f_i(y) <= s. An optimum s* < 0 gives a
+        strictly feasible start. s* > 0 proves infeasibility, and the dual
+        weights of phase one name the binding constraints."""
         s0 = max(c.val(y0) for c in self.cons) + 1.0
         y = np.append(y0, s0)
         t = 1.0

@@ -1,5 +1,4 @@
-"""The OTA bench refuses to report a gain when its operating point and its
-transient differ by more than 5 mV (review finding R1), and reports it otherwise."""
+"""OTA bench: operating-point check"""
 import os
 import subprocess
 
@@ -12,7 +11,6 @@ BENCH = os.path.join(ROOT, "benches", "ota_dc.sp")
 OTA = os.path.join(ROOT, "blocks", "ota.spice")
 BIAS = os.path.join(ROOT, "blocks", "bias.spice")
 RUN = os.path.join(ROOT, "build", "gp", "test_bench")
-
 
 
 def run(text, name):
@@ -33,6 +31,7 @@ def figure(out, name):
 
 
 def test_bench_reports_at_tt():
+    """The operating point agrees with the transient, so the gain is reported."""
     rc, out = run(open(BENCH).read(), "plain")
     assert rc == 0, out[-2000:]
     assert figure(out, "op_error_mv") is not None and figure(out, "op_error_mv") < 5
@@ -43,7 +42,7 @@ def test_bench_reports_at_tt():
 
 def test_bench_refuses_when_transient_leaves_the_operating_point():
     """A current that appears only in the transient (20 uA into outp after 50 ns)
-    moves the output away from the operating point: the bench must fail."""
+    moves the output away from the operating point, so the bench must fail."""
     text = open(BENCH).read().replace(
         "CLp outp 0 2.55p", "CLp outp 0 2.55p\nIkick 0 outp pwl(0 0 50n 0 51n 20u)")
     assert "Ikick" in text

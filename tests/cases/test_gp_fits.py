@@ -1,4 +1,4 @@
-"""Monomial fits in logs: an exact monomial is recovered; the OTA program is a GP."""
+"""Monomial fits and the OTA program"""
 import math
 
 import pytest

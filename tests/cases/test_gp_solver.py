@@ -1,4 +1,4 @@
-"""The geometric-program solver: known optima, phase one, the monomial-denominator rule."""
+"""Geometric-program solver"""
 import math
 
 import pytest
@@ -9,8 +9,7 @@ from clearhold.gp.solver import Infeasible, Problem
 
 def test_reaches_closed_form_optimum_of_a_box():
     """Largest box volume h*w*d with wall area 2(hw + hd) <= Awall and floor
-    area w*d <= Aflr, aspect ratios free: with Awall = 200, Aflr = 100 the
-    optimum is w = d = 10, h = 2.5*... solved in closed form below."""
+    area w*d <= Aflr, aspect ratios free, against its closed form."""
     h, w, d = var("h"), var("w"), var("d")
     a_wall, a_flr = 100.0, 10.0
     prob = Problem(["h", "w", "d"], (h * w * d) ** -1,

@@ -1,4 +1,4 @@
-"""Loop gain from a time-domain double injection, on loops with known answers."""
+"""Loop gain on loops with known answers"""
 import math
 import os
 import subprocess

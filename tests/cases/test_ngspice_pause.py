@@ -1,8 +1,4 @@
-"""A source altered while the transient is paused takes effect after resume.
-
-The trim bench relies on this: it stops the transient, reads the held output,
-re-codes the trim pins (DC sources) and resumes.
-"""
+"""ngspice session: alter during a pause"""
 import pytest
 
 from clearhold.ngsession import Session, SessionError
@@ -17,6 +13,8 @@ C1 out 0 1p
 
 
 def test_alter_during_pause_takes_effect(tmp_path):
+    """A source altered while the transient is paused takes effect after resume,
+    as the trim bench needs when it re-codes the pins."""
     deck = tmp_path / "rc.sp"
     deck.write_text(DECK)
     s = Session(str(deck), log=str(tmp_path / "log.txt"))

@@ -1,5 +1,4 @@
-"""blocks/ota.spice holds the geometric program's sizes (build/gp/solution.json)
-within the 0.01 um grid rounding. Without the solution the test fails: run make gp."""
+"""OTA sizes against the geometric program"""
 import json
 import os
 import re
@@ -33,6 +32,7 @@ def test_solution_exists():
 
 
 def test_ota_sizes_match_the_gp():
+    """blocks/ota.spice holds build/gp/solution.json's sizes within the 0.01 um grid."""
     assert os.path.exists(SOLUTION), "build/gp/solution.json is missing: run make gp"
     groups = json.load(open(SOLUTION))["groups"]
     devs = devices()

@@ -1,4 +1,4 @@
-"""Known-tone tests of the SFDR measurement (product code: clearhold.spectrum)."""
+"""SFDR measurement on known tones"""
 import math
 
 import numpy as np

@@ -1,4 +1,4 @@
-"""Tests of the trim procedure (clearhold.trim) on synthetic parts."""
+"""Trim procedure on synthetic parts"""
 import math
 
 import pytest

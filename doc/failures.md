@@ -45,6 +45,13 @@ Each failure met while designing clear-hold: its symptom, its cause and its fix.
   `ngspice -n` run does not. Fix: debugging runs set SPICE_USERINIT_DIR to
   signoff's start-up folder, and the trim bench's session reads it (no `-n`
   when it is set).
+- **Bias bench: the ideal common-mode loop oscillated, and ctrl left the rails
+  during the supply ramp.** Cause: a proportional gain of 20 was too high for
+  this OTA, and the loop had no clamp, so the time step collapsed in the ramp.
+  Fix: proportional gain 0.3 with an integrator, clamped to the rails.
+- **Bias bench: an x plate starting at 0 V disturbed vcmi for microseconds.**
+  Cause: at the first p1e it dumps about 0.7 pC on vcmi, a bench artefact.
+  Fix: the x plates and CMFB capacitors start at their working levels (`.ic`).
 
 ## Whole macro
 
@@ -89,6 +96,14 @@ Each failure met while designing clear-hold: its symptom, its cause and its fix.
   constraints each time). The tail stays at its W bound (open item).
 - **0.1 V saturation margin per device infeasible.** Cause: swing at ss_hot and
   NEF at ff_hot pull the sinks' gm/Id apart. Fix: 75 mV.
+- **8 dB of gain lost at the ±0.3 V swing edge at ss_hot, with a 50 mV
+  saturation margin per device.** Cause: the margin was too small for the
+  signal path at the swing edge, which raised the held output's third
+  harmonic. Fix: 75 mV.
+- **GP infeasible with 1 dB more gain at every corner.** Cause: phase one named
+  the tail's headroom at ss_cold, the slew, the gain at ff_hot and the phase
+  margin at ss_cold. Fix: the gain budget stays at 66 dB at tt and 64 dB at the
+  other corners.
 
 ## Bootstrapped switch, CMFB, clock generator (first cuts)
 
@@ -125,6 +140,10 @@ Each failure met while designing clear-hold: its symptom, its cause and its fix.
   knee under the cascode. Fix: weak-inversion units (w=12 l=12) at 0.11-0.16 V.
 - **91 fF at the folding node with all bits off.** Cause: l=2 cascodes under an
   off switch kept their channel. Fix: l=0.5.
+- **33-41 fF at the folding node at 316 MHz with a bit on, the switch at the
+  node and the cascode below it.** Cause: a conducting switch joins the cascode
+  below it to the node (5 fF with the bit off). Fix: the cascode at the node,
+  the switch below it.
 - **vcmo kick did not shrink with twice the decoupling.** Cause: it is a DC
   shift (charge x frequency x Thevenin resistance). Fix: divider current
   10 -> 14.4 uA.
