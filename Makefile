@@ -2,9 +2,9 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup gp layout extract test check signoff sfdr crossings clean
+.PHONY: all setup gp layout extract flow test check signoff sfdr crossings clean
 
-all: gp layout extract
+all: gp layout extract flow
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -27,6 +27,11 @@ extract: layout
 	sed '/^extracted = /d' signoff/th_core.toml > build/layout/th_core_extract.toml
 	signoff extract build/layout/th_core_extract.toml th_core > build/layout/extract.log 2>&1 || { tail -20 build/layout/extract.log; exit 1; }
 	$(PYTHON) layout/merge.py build/extracted/th_core.spice build/extracted/th_core_merged.spice
+
+# The clock generator through the stock OpenROAD flow into build/flow, with
+# its timing at the flow's slow and fast corners and its SDF at tt
+flow:
+	sh flow/run.sh
 
 test: all
 	$(PYTHON) -m pytest -q tests/cases
