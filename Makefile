@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup gp layout extract flow test check signoff sfdr crossings clean
+.PHONY: all setup gp layout extract flow test check signoff sfdr crossings plots clean
 
 all: gp layout extract flow
 
@@ -56,6 +56,10 @@ signoff: all
 # Block benches at the crossings of the ranges, outside CI: doc/crossings.md
 crossings: all
 	$(PYTHON) -m clearhold.crossings
+
+# Datasheet plots into doc/plots; sfdr_corners reads the last whole signoff run
+plots: all
+	$(PYTHON) doc/plots/plots.py
 
 check: test signoff
 

@@ -10,7 +10,7 @@ DECK = os.path.join(ROOT, "benches", "sfdr.sp")
 MACRO_INCLUDE = ".include benches/common/macro.spice"
 STIMULUS_INCLUDE = ".include benches/common/stimulus.spice"
 SCHEMATIC = ["blocks/bootsw.spice", "blocks/sampcap.spice", "blocks/ota.spice",
-             "blocks/cmfb.spice", "blocks/th_core.spice", "blocks/clkgen.spice",
+             "blocks/cmfb.spice", "blocks/th_core.spice",
              "top/wireloads.spice", "top/clear_hold.spice"]
 
 

@@ -17,7 +17,6 @@ DECK = """* trim bench: the macro with its inputs shorted to the common mode
 .param tclkstop=1 tramp=0
 .include {header}
 .include {netlist}
-.include {root}/blocks/clkgen.spice
 .include {root}/top/wireloads.spice
 .include {root}/top/clear_hold.spice
 .include {root}/benches/common/stimulus.spice

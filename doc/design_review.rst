@@ -29,9 +29,14 @@ figures.
        ``tests/cases/test_gp_bench.py`` (``ota_dc`` refuses)
    * - R2: the model cannot come within 3 dB of the transistor SFDR
      - high
-     - Not built yet: the model and its bench come with the next piece of
-       work, with the hold configuration's static transfer as its gain.
-     - pending ``model_sfdr_match``
+     - The model's gain is the hold configuration's static transfer, an odd
+       polynomial of the output level fitted to a staircase of held levels on
+       the extracted core, besides Ron(vin) from the input impedance in track.
+       The transistor record that the gap compares with is rerun at a tighter
+       tolerance, because the default one floors it in the low 80s of dBc.
+     - ``model`` at tt: ``sfdr_gap_db`` (row ``model_sfdr_match``), with the
+       model's and the transistors' ``hd3_dbc`` beside it;
+       ``tests/cases/test_model_fit.py``, ``tests/cases/test_model_sv.py``
    * - R3: mid-rail switches near threshold at ss_cold, 1.62 V
      - high
      - Every mid-rail switch is bootstrapped; only the vcmi switches are plain
@@ -77,16 +82,22 @@ figures.
      - ``make gp`` (``doc/gp-report.md``); ``ota_dc`` at every corner
    * - R11: the noise budget used the wrong kT/C
      - medium
-     - NEF at most 3 is a GP constraint. The ``.noise`` estimate belongs to the
-       model.
-     - ``doc/gp-report.md`` (NEF margin); the model's ``sndr_db`` (next piece
-       of work)
+     - NEF at most 3 is a GP constraint. The model adds, to each held sample,
+       the sampled kT/C of Cs over beta and the OTA's noise from a ``.noise``
+       run of the hold configuration.
+     - ``doc/gp-report.md`` (NEF margin); ``model`` at every corner:
+       ``sndr_db`` (stretch row ``sndr_model``, an estimate), ``noise_uv``
    * - Second review, case 1: the routed clock generator is never the one the
        benches time
      - high
-     - Not built yet: the RTL, its flow and the routed block come with the
-       next piece of work.
-     - pending ``clkgen_routed_timing`` and ``clkgen:spec:non_overlap``
+     - ``rtl/clkgen.sv`` instantiates the cells of ``blocks/clkgen.spice``
+       one for one, kept through synthesis and place and route (dont_touch,
+       no buffering, resizing or repair); ``make flow`` checks the routed
+       cells against the RTL. The routed GDS is clkgen's layout in both
+       configurations, so every macro bench runs on its extraction.
+     - ``signoff/clkgen.toml``: DRC, LVS against ``blocks/clkgen.spice`` and
+       ``non_overlap`` at tt, ss_cold and ff_cold; in ``clear-hold``, the
+       ``clkgen``, ``sfdr`` and ``settling`` benches at every corner
    * - D1: bootstrapped switches drain 0.7-0.8 pC from their driven node at
        turn-off
      - high
@@ -174,13 +185,26 @@ figures.
      - ``.ci/run`` prints its time and each configuration's
    * - E3: a logic bench with no_corners gets no netlist
      - medium
-     - Not built yet (next piece of work).
-     - pending ``logic_bench``, ``logic_reset``
+     - The logic bench lists its cells and fits the model's parameters itself
+       at tt. It runs the RTL with the routed block's delays (SDF at tt) around
+       the model. Only the flow's bench has ``no_corners``.
+     - ``logic`` at tt: rows ``logic_bench``, ``logic_reset``; the fault
+       ``lead_tap_swap`` (the flow reroutes the patched RTL)
    * - E4: the model-moving fault cannot be caught on the gap row
      - medium
-     - Not built yet (next piece of work).
-     - pending ``fault_circuit_model``
+     - The project's row ``model_sfdr`` holds the model's own SFDR at tt (the
+       sfdr bench's record, the logic bench's block fits, clocked by the RTL)
+       to the architecture's 70 dBc budget. The fault is the tail's bias
+       replica four times too wide, a slip in the bias block that the
+       extracted core's benches simulate.
+     - the fault ``tail_replica_wide``, aimed at ``spec:model_sfdr``
    * - E5: lead and gap as SDC delay windows cannot hold at both flow corners
      - medium
-     - Not built yet (next piece of work).
-     - pending ``flow_slack_slow``, ``flow_slack_fast``
+     - The SDC bounds each clk edge to every phase with an 8 ns max delay and
+       a 5 % derate; lead and gap are no SDC windows. Each clk edge is timed
+       in its own session, with the NOR input that it cannot reach
+       disconnected, because OpenSTA cuts the phase loop where it chooses.
+       The phase cells are dont_touch, and nothing is inserted.
+     - ``flow``: rows ``flow_violations``, ``flow_slack_slow``,
+       ``flow_slack_fast``; ``clkgen`` (lead, gap, track-edge gap) at every
+       corner on the routed block

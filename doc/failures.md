@@ -264,3 +264,71 @@ Each failure met while designing clear-hold: its symptom, its cause and its fix.
   meets column vss").** Cause: after the CMFB row shrank, pass-through columns
   were left in gaps that now sat on the output-short switch's vss column. Fix:
   those columns moved to gaps outside that switch's span.
+
+## Clock generator through the stock flow
+
+- **The clk-to-p2 path went untimed.** The flow reported clk to p1 (3.05 ns)
+  as its worst path, while clk to p2 takes 6.80 ns at the slow corner. Cause:
+  OpenSTA cuts the loop through the two NOR gates at an arc of its own choice
+  (here hold_gate B to Y) and ignores `set_disable_timing` there, which
+  dropped the gap-delay path. Fix: each clk edge is timed in its own session,
+  with the NOR input that the edge cannot reach disconnected (track_gate/B for
+  the hold edge, hold_gate/B for the track edge). The report fails when a
+  loop edge is left.
+- **The SDF had a zero-delay arc.** `IOPATH B Y (0::0)` on the NOR whose arc
+  the timer had cut. Fix: each edge writes its own SDF, and the two are
+  merged. The merge refuses an arc left at zero.
+- **LVS did not match (51 nets in the layout, 45 in the schematic).** Cause:
+  the GDS carried the pins only on the pin layers, with each label at the
+  pin's centre, and the routed wire stopped short of it. Fix: `flow/pins.tcl`
+  draws each pin shape as wiring of its net before the final DEF.
+- **The floorplan stopped with ODB-0137 at a top routing layer of met3.**
+  Cause: the platform's clock-layer range starts at met3. Fix:
+  `MIN_CLK_ROUTING_LAYER = met1`.
+- **Icarus refused the SDF ("Chosen value not defined", "Could not find
+  intermodpath").** Cause: the SDF had no typical values, and Icarus reads
+  INTERCONNECT entries only with `-ginterconnect`. Fix: `write_sdf
+  -include_typ`, and the logic bench compiles with `-ginterconnect`.
+- **Icarus stopped in the kit's cell models.** Cause: the model of
+  lpflow_bleeder_1 names a VPWR wire that its module lacks. Fix: the logic
+  bench defines that cell's guard macro, so the cell is left out.
+
+## Real-number model
+
+- **Ron(vin) from the input impedance would have made the model's HD3 near
+  −88 dBc (the transistors read −103 dBc).** The real part of the impedance
+  at the pin varied by 30 Ω over ±0.3 V. Cause: shunt paths at the pin
+  (junction and gate-coupling capacitance) change the real part but do not
+  charge Cs; the lag of the sampled level varies by under 1 ps. Fix: the
+  shape of Ron(vin) comes from rising and falling ramps through each level
+  at the sfdr record's largest slope, and the impedance sets only its
+  mid-scale value.
+- **The transistor reference read 94.0 dBc at reltol = 1e-4, set by an HD2
+  of −94 dBc in quadrature with any static term.** Cause: the solver's
+  error. Fix: the model bench reruns the record at reltol = 1e-5, which
+  reads an HD2 of −125 dBc.
+- **Slew read 245 V/µs.** Cause: the charge-sharing jump at the flip. Fix:
+  the largest dV/dt is taken only while the output crosses 25 to 65 % of
+  the step.
+- **Tau read 6.9 ns instead of 4.5 ns, on positive steps only.** Cause: the
+  staircase changed level 150 ns into the period, and the step coupled
+  through the open input switch into the held output. Fix: the level
+  changes at 193 ns, after the read.
+- **Tau read 19 ns at ss_cold.** Cause: the tail was fitted down to 100 µV,
+  into the slow common-mode recovery of the full-scale step. Fix: the tail
+  is fitted between 5 % and 0.5 % of the step.
+- **vvp never exited when a parameter was missing.** Cause: `$fatal` ends
+  the run only at the end of the time step, and loops whose settings had not
+  been read yet ran on with zero delays. Fix: the loops start only once the
+  settings are read and checked.
+- **A slow hold was counted twice in the fits.** The held level read at its
+  instant and the model's own slewing both applied. Fix: each held level is
+  taken back through the model's own hold to its final level before the
+  transfer is fitted.
+- **A 0 V probe in series with the OTA's gate read a noise gain of 1, not
+  1/β.** Cause: the gate capacitance sits on the probe's far side. Fix: β
+  comes from the input device's cgg and the extracted wiring on x.
+- **The model and logic benches included the clock generator's schematic
+  beside the routed block that signoff supplies, and ngspice kept the first
+  definition with only a warning.** Fix: the decks include no clock
+  generator of their own, and a redefined subcircuit stops the fit.
