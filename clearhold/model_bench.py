@@ -92,11 +92,16 @@ def run_model(run, vvp, parameters, name, points, tone_bin, settings, step=STEP)
     return held
 
 
-def transistor_record(run, header, netlist):
-    """The sfdr bench's deck on signoff's netlists with reltol = TRANSISTOR_RELTOL."""
+def start_transistor_record(run, header, netlist):
+    """Start the sfdr bench's deck on signoff's netlists with reltol = TRANSISTOR_RELTOL."""
     text = model_fit.deck_text("benches/sfdr.sp", header, netlist)
     title, body = text.split("\n", 1)
-    model_fit.run_deck(run, "sfdr", f"{title}\n.options reltol={TRANSISTOR_RELTOL}\n{body}")
+    return model_fit.start_deck(run, "sfdr", f"{title}\n.options reltol={TRANSISTOR_RELTOL}\n{body}")
+
+
+def transistor_record(run, started):
+    """The held record of a started transistor run."""
+    model_fit.finish_deck(started)
     try:
         return spectrum.load(os.path.join(run, "held.txt"))
     except (OSError, spectrum.RecordError) as err:
@@ -147,8 +152,15 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     title = f"clear-hold model parameters at {corner} ({vdd} V, {temp} C)"
     start = time.time()
+    record = None
     try:
         settings = model_fit.bench_settings()
+
+        # The transistor record, typical only, runs beside the fits: it is the
+        # longest run of the bench.
+        if corner == "tt":
+            say(f"transistor record started: the sfdr deck with reltol {TRANSISTOR_RELTOL:g}")
+            record = start_transistor_record(run, header, netlist)
 
         # block fits of the signal path
         say(f"clock generator at {corner}")
@@ -201,9 +213,10 @@ def main():
         say(f"model done in {time.time() - start:.0f} s")
 
         # transistor record, typical only
-        if corner == "tt":
-            say(f"transistor record: the sfdr deck with reltol {TRANSISTOR_RELTOL:g}")
-            held = transistor_record(run, header, netlist)
+        if record:
+            say("waiting for the transistor record")
+            held = transistor_record(run, record)
+            record = None
             transistor = spectrum.analyse(held, settings["points"], settings["bin"])
             show({"sfdr_transistor_dbc": transistor["sfdr_dbc"],
                   "hd2_transistor_dbc": transistor["hd2_dbc"],
@@ -212,6 +225,10 @@ def main():
     except (FitError, spectrum.RecordError, OSError) as err:
         print(f"model bench: error: {err}", file=sys.stderr)
         return 1
+    finally:
+        if record:
+            record[2].kill()
+            record[2].wait()
     say(f"done in {time.time() - start:.0f} s")
     return 0
 

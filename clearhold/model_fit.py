@@ -191,20 +191,32 @@ def deck_text(template, header, netlist):
                         f".include {os.path.join(ROOT, 'benches/common/stimulus.spice')}")
 
 
-def run_deck(run, name, text):
-    """Run a deck in the run folder; return what it printed."""
+def start_deck(run, name, text):
+    """Start a deck in the run folder; finish_deck waits for it."""
     deck = os.path.join(run, name + ".sp")
     with open(deck, "w") as f:
         f.write(text)
     log = os.path.join(run, name + ".log")
     with open(log, "w") as out:
-        rc = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=run,
-                            stdout=out, stderr=subprocess.STDOUT).returncode
+        process = subprocess.Popen(["ngspice", "-b", os.path.basename(deck)], cwd=run,
+                                   stdout=out, stderr=subprocess.STDOUT)
+    return name, log, process
+
+
+def finish_deck(started):
+    """Wait for a started deck; return what it printed."""
+    name, log, process = started
+    rc = process.wait()
     lines = open(log).read().splitlines()
     fatal = [l for l in lines if re.search(r"\berror\b|Timestep too small|aborted|redefinition of \.subckt", l, re.I)]
     if rc != 0 or fatal:
         raise FitError(f"ngspice {name}.sp exited {rc}: {(fatal or ['see ' + log])[0].strip()}")
     return lines
+
+
+def run_deck(run, name, text):
+    """Run a deck in the run folder; return what it printed."""
+    return finish_deck(start_deck(run, name, text))
 
 
 def read_columns(path, names):

@@ -114,8 +114,8 @@ figures.
        the outputs are shorted together in track. The bias block's replicas
        balance the folded branches with ``ctrl`` at ``vbcm``.
      - ``settling`` row ``output_cm_hold`` (within 5 mV of vcmo 80 ns into
-       hold), every corner; missed at ss_cold on the extraction and pending,
-       with its attempts in ``doc/failures.md``
+       hold), every corner; missed by under 0.1 mV at ss_cold and ff_hot on
+       the extraction, and pending with its attempts in ``doc/failures.md``
    * - D3: the OTA's tail leaves saturation in hold at ss_cold
      - high
      - ``vcmi`` = 0.22 vdd; the tail's replica sits at the tail's own Vsd; the

@@ -4,7 +4,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/th_core.gds"
-png = sys.argv[2] if len(sys.argv) > 2 else "doc/th_core_layout.png"
+png = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/th_core_layout.png"
 width = int(sys.argv[3]) if len(sys.argv) > 3 else 1400
 
 # layer, colour, dither pattern

@@ -1,0 +1,252 @@
+# clear-hold datasheet
+
+clear-hold is a differential track-and-hold macro for SKY130 (nfet_01v8 and
+pfet_01v8). It drives the 10-bit SAR converter of a microcontroller at
+5 MS/s. The input, 1.2 Vppd about vdd/2 from a 50 Ω source, is tracked while
+the clock is high and held while it is low. The held output drives 2 pF per
+side. A 5-bit trim DAC removes the output offset in production, and the
+tester procedure that sets it is part of the macro.
+
+## Features
+
+- Bottom-plate sampling on 1 pF MIM capacitors, flip-around hold, so the
+  held value does not depend on capacitor matching
+- Constant-Vgs bootstrapped switches on every mid-rail node
+- Folded-cascode OTA with switched-capacitor common-mode feedback, which
+  holds the output common mode at vdd/2 in track and in hold
+- Non-overlapping clock generator with an early phase, from
+  sky130_fd_sc_hd cells, placed and routed by the kit's stock flow
+- Sign-magnitude offset trim, ±15 steps
+- 1.62 to 1.98 V, −40 to 125 C
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| `vinp`, `vinn` | analog in | differential input, 1.2 Vppd about vdd/2 |
+| `outp`, `outn` | analog out | held differential output, common mode vdd/2, into 2 pF per side |
+| `clk` | digital in | 5 MHz, 50 % duty, 0 to vdd; high = track, low = hold |
+| `iref` | current in | 10 µA reference, flowing into the pin from vdd |
+| `t4` | digital in | trim sign, static (1 = negative code) |
+| `t3` … `t0` | digital in | trim magnitude, static, `t3` the most significant bit |
+| `vdd`, `vss` | supply | 1.62 to 1.98 V |
+
+## Operation
+
+While `clk` is high, the input switches connect `vinp` and `vinn` to the
+sampling capacitors, whose other plates sit at `vcmi` (0.22 vdd), and the two
+outputs are shorted together. The clock generator's early phase `p1e` opens
+the `vcmi` switches first, and that instant is the sampling instant. The
+input switches open 0.5 to 1.5 ns later, so their charge does not reach the
+sampled value. After a gap of 1 to 3 ns, the hold phase `p2` flips each
+capacitor around the OTA, from its input to its output. The held
+differential output then equals the sampled differential input, plus the
+OTA's offset over the feedback factor, less a gain error of about
+1/(Aβ).
+
+The converter should take its sample 80 ns after the falling edge of `clk`
+at the pin. By then the held output has settled to within 0.5 mV at every
+corner.
+
+The output common mode is held at vdd/2 by the CMFB in both phases. At
+power-up the bias and the boost capacitors start empty. The outputs are
+valid after at most 20 clock periods (see the table).
+
+### Timing
+
+| parameter | value |
+|---|---|
+| clock frequency | 5 MHz |
+| clock edges at the pin | 1 ns, through 50 Ω |
+| sampling instant | fall of `p1e`, 0.52 ns after `clk` falls at the pin (tt) |
+| `clk` falling to `p2` rising | at most 8 ns |
+| gap, `p1` falling to `p2` rising | 1 to 3 ns |
+| lead of `p1e` over `p1` | 0.5 to 1.5 ns |
+| gap at the track edge, `p2` falling to `p1e` rising | at least 0.5 ns |
+| read instant for the converter | 80 ns after `clk` falls at the pin |
+
+### Offset trim
+
+The code is signed: `t4` gives the sign and `t3` … `t0` the magnitude, so the
+range is −15 to +15 steps. A magnitude of 0 adds no current with either
+sign, which is the untrimmed state. One step moves the output offset by about 0.7 to 0.8 mV.
+
+The tester runs the procedure in `clearhold/trim.py` once, at 27 C and
+1.8 V:
+
+1. Short both inputs to the common mode, vdd/2.
+2. Read the held differential output at code 0 (the untrimmed offset) and at
+   both ends of the range.
+3. Bisect on the sign of the reading between the ends.
+4. Read the final code and its two neighbours, and keep the one with the
+   smallest offset.
+5. Store the 5-bit code. The system drives `t4` … `t0` with it from then on.
+
+Every reading at the ends, at the last three codes and at the chosen code is
+read settled, which means two successive readings within 0.05 mV. An offset
+beyond the DAC's range is reported as out of range, never as trimmed. A
+garbled reading stops the procedure without a code. In the CI run, each part
+took 38 to 41 clock periods, the two temperature checks included.
+
+## Characteristics
+
+Every figure below comes from one run, CI run 2026-12-25 (`.ci/run` on a
+clean clone, which runs `signoff run` on each configuration). "Extracted"
+means th_core (switches, capacitors, OTA and CMFB) as drawn and extracted, and the clock generator as routed and extracted, with
+the bias and trim DAC at transistor level. "Schematic" means the circuit's
+netlists at transistor level. "Model" means the real-number SystemVerilog
+model with parameters fitted to block simulations of the extracted netlists
+at the same corner.
+
+### Specification rows
+
+| row | limit | worst | corner | source |
+|---|---|---|---|---|
+| SFDR, 1.2 Vppd at 31/64 fs, two mismatch samples a corner | ≥ 62 dBc | 75.7 dBc | ss_cold | extracted |
+| SFDR, stretch | ≥ 70 dBc | 85.7 dBc | tt | schematic core |
+| settling error 80 ns after the hold edge, full-scale step | ≤ 0.5 mV | 0.073 mV | ff_hot | extracted |
+| loop phase margin | ≥ 60° | 82.8° | tt | extracted |
+| common-mode loop phase margin | ≥ 45° | 92.0° | ss_hot | extracted |
+| OTA open-loop DC gain | ≥ 62 dB | 68.2 dB | ss_hot | schematic |
+| offset after trim, 10 mismatch samples at tt, ss_cold and ff_cold | ±0.8 mV | +0.365 mV | ff_cold | extracted |
+| trim step next to the chosen code | ≤ 1.2 mV | 0.788 mV | ff_cold | extracted |
+| power, 5 MS/s, full-scale input | ≤ 1.6 mW | 0.716 mW | tt | extracted |
+| start-up, differential and common mode | ≤ 20 periods | 17 periods | ss_cold | extracted |
+| model SFDR against the transistors | ≤ 3 dB | 0.012 dB | tt | model and extracted |
+| SNDR over a 1024-point model record, stretch | ≥ 60 dB | 66.1 dB (estimate) | ff_hot | model, noise from `.noise` |
+| clock generator's self-checking bench | 0 failures | 0 | tt | RTL with the routed block's delays, Icarus |
+| reset test | 0 unknown outputs | 0 | tt | RTL, Icarus |
+| routing and antenna violations | 0 | 0 | — | flow |
+| worst slack, slow corner, 5 % derate | ≥ 0 ns | +1.204 ns | ss, −40 C, 1.60 V | flow |
+| worst slack, fast corner, 5 % derate | ≥ 0 ns | +5.756 ns | ff, −40 C, 1.95 V | flow |
+| clock non-overlap, routed block alone | ≥ 0.5 ns | 0.878 ns | ff_cold | extracted |
+
+Reported with no limit, from the trim runs above: the untrimmed offset lies
+between −3.47 and +2.40 mV. With the code found at 27 C, the residual is
+−0.80 to +0.62 mV at −40 C and −0.67 to +1.14 mV at 125 C.
+
+### Figures over the corners
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| SFDR (dBc), two samples | 88.2, 89.0 | 76.2, 80.6 | 75.7, 76.1 | 80.9, 97.8 | 85.2, 88.1 |
+| settling error (mV) | 0.002 | 0.004 | 0.004 | 0.073 | 0.004 |
+| loop crossover (MHz) | 31.1 | 25.9 | 39.4 | 25.1 | 37.5 |
+| loop phase margin (°) | 82.8 | 85.3 | 84.2 | 85.1 | 83.7 |
+| common-mode loop crossover (MHz) | 8.2 | 7.5 | 8.2 | 6.8 | 8.6 |
+| common-mode loop phase margin (°) | 93.5 | 92.0 | 104.2 | 92.9 | 94.2 |
+| start-up (periods) | 9 | 10 | 17 | 8 | 9 |
+| output common mode 80 ns into hold (mV from vcmo) | 1.02 | 1.62 | 5.03 | 5.08 | 3.49 |
+| model SNDR estimate (dB) | 67.8 | 66.5 | 68.5 | 66.1 | 68.8 |
+| clk falling to p2 rising (ns) | 3.63 | 4.47 | 4.74 | 2.63 | 2.49 |
+| gap, p1 falling to p2 rising (ns) | 2.13 | 2.59 | 2.78 | 1.55 | 1.45 |
+| lead of p1e over p1 (ns) | 0.98 | 1.22 | 1.16 | 0.71 | 0.64 |
+| gap at the track edge (ns) | 1.30 | 1.66 | 1.80 | 0.93 | 0.88 |
+
+### The model at tt
+
+The model bench fits the model at every corner and compares it with the
+transistors at tt, on the sfdr bench's record. There the transistor record
+is rerun at reltol = 1e-5.
+
+| figure | model | transistors |
+|---|---|---|
+| SFDR | 102.8 dBc | 102.8 dBc |
+| HD3 | −102.8 dBc | −102.8 dBc |
+| HD2 | −151.3 dBc | −124.6 dBc |
+
+| fitted parameter | tt |
+|---|---|
+| sampling-path resistance at mid-scale (switch, vcmi switch) | 287 Ω |
+| its spread over ±0.3 V a side | 0.13 Ω |
+| sampling capacitance seen at the pin | 1.21 pF |
+| static transfer, held − input = a1·y + a3·y³ + a5·y⁵ | a1 = −5.57e-4, a3 = −4.58e-5 V⁻², a5 = −7.66e-5 V⁻⁴ |
+| offset | −0.009 mV |
+| slew rate, differential | 40.3 V/µs |
+| settling time constant | 4.59 ns |
+| feedback factor β | 0.753 |
+| noise per held sample, differential (estimate) | 172 µV: OTA 143 µV, sampled kT/C 67 µV |
+
+The noise is an estimate. The OTA part is a `.noise` run of the OTA closed in
+its hold configuration, integrated from 1 kHz to 10 GHz without the CMFB's
+capacitors as load, so it reads high. The architecture's noise budget is
+150 µV.
+
+### The project's own rows
+
+These are the budgets of the architecture and of the design review, held as
+rows of `signoff/clear-hold.toml` in the same run.
+
+| row | limit | worst | corner | source |
+|---|---|---|---|---|
+| output common mode 80 ns into hold | ≤ 5 mV from vcmo | **5.08 mV, missed** | ff_hot (5.03 at ss_cold) | extracted |
+| OTA tail headroom in hold | ≥ 50 mV | 64.3 mV | ss_cold | schematic |
+| model SFDR, clocked by the RTL | ≥ 70 dBc | 102.8 dBc | tt | model |
+| bootstrapped switch charge, turn-on and turn-off, wsw = 12 | ≤ 50 fC | 29.7 fC, 21.5 fC | ss_hot, ff_cold | schematic |
+| device stress above vdd, wsw = 12 and the CMFB's wsw = 1 | ≤ 0.1 V | 0.089 V, 0.086 V | ss_cold | schematic |
+| input switch on-resistance, and its spread over 0.6 to 1.2 V | ≤ 135 Ω, ≤ 15 Ω | 128.6 Ω, 12.2 Ω | ss_hot | schematic |
+| CMFB switch charge, turn-on and turn-off | ≤ 50 fC | 11.4 fC, 2.5 fC | ss_hot, ff_cold | schematic |
+| trim DAC step with mismatch, 5 samples at tt, ss_cold and ff_hot | ≤ 0.3 LSB | 0.177 LSB | ss_cold | schematic |
+| trim DAC monotonic | yes | yes | every corner | schematic |
+| kick on vcmi and vcmo at the sampling instant | ≤ 5 mV | 1.53 mV, 3.04 mV | ss_hot | schematic |
+| bias and references power | ≤ 0.2 mW | 0.182 mW | tt | schematic |
+| clock delay, gap, lead and track-edge gap in the macro | ≤ 8 ns, 1–3 ns, 0.5–1.5 ns, ≥ 0.5 ns | 4.74, 1.45–2.78, 0.64–1.22, 0.88 ns | see above | extracted |
+
+The output common mode misses its budget by less than 0.1 mV at two corners
+of the extraction. The common-mode step that the switches' charge leaves at
+the hold edge has not quite decayed 80 ns in. The differential output, which
+the converter reads, is not affected. The row stays open in
+`signoff/pending`, with four attempts recorded in `doc/failures.md`.
+
+The planted faults of the same run were all caught (see the README).
+
+## Plots
+
+The plots are made by `doc/plots/plots.py` (`make plots`), at tt unless
+the caption says otherwise, on the extracted core and the routed clock
+generator.
+
+![SFDR per corner](plots/sfdr_corners.png)
+
+SFDR of the held output for a 1.2 Vppd input at 31/64 fs, each point one
+fixed-seed mismatch sample, against the 62 dBc limit (CI run 2026-12-25, read by `plots.py`).
+
+![Settling](plots/settling.png)
+
+Differential held output after a full-scale input step, and its error
+against the value 480 ns into hold. The error falls below 0.5 mV 43.6 ns
+after the hold edge (`python3 doc/plots/plots.py`, 2026-12-25, on the
+tree of the CI run).
+
+![Loop gain](plots/loop_gain.png)
+
+Differential hold-phase loop gain, from the loop bench's time-domain
+injection. It crosses 0 dB at 31.1 MHz with 82.8° of phase margin (the
+same `plots.py` run).
+
+![Trim transfer](plots/trim_transfer.png)
+
+Held output offset with both inputs at the common mode against the signed
+trim code, without mismatch, each code read settled: −0.015 mV at code 0
+and −0.72 mV a step (−0.69 to −0.75 mV), in 87 clock periods (the same
+`plots.py` run).
+
+## Layout
+
+The core, `th_core`, is drawn in Magic by `layout/th_core.tcl` from the
+kit's device generators. The input pair is common-centroid with dummies, and
+the sampling capacitors are a common-centroid 2 × 4 array of cap_mim_m3_1
+units inside a ring of dummy units. It measures 373.3 µm × 190.8 µm
+(71,227 µm²).
+
+![th_core layout](plots/th_core_layout.png)
+
+The clock generator is routed by the kit's stock OpenROAD flow from
+`rtl/clkgen.sv`. The block measures 25.3 µm × 19.0 µm (481.7 µm²), with 19
+cells, 3 tap cells and fillers.
+
+![clkgen layout](plots/clkgen_layout.png)
+
+Both pass DRC (the kit's KLayout deck and Magic's full rules) and LVS
+against their schematics, `blocks/th_core.spice` and `blocks/clkgen.spice`,
+in CI run 2026-12-25.
