@@ -139,17 +139,13 @@ def show(figures):
 
 
 def main():
-    need = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
-            "SIGNOFF_VDD", "SIGNOFF_TEMP")
-    missing = [n for n in need if not os.environ.get(n)]
-    if missing:
-        print("model bench: missing environment " + " ".join(missing), file=sys.stderr)
+    try:
+        given = model_fit.signoff_run()
+    except FitError as err:
+        print(f"model bench: {err}", file=sys.stderr)
         return 2
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    run = os.environ["SIGNOFF_DIR"]
-    corner = os.environ["SIGNOFF_CORNER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
+    header, netlist, run = given["header"], given["netlist"], given["run"]
+    corner, vdd, temp = given["corner"], given["vdd"], given["temp"]
     title = f"clear-hold model parameters at {corner} ({vdd} V, {temp} C)"
     start = time.time()
     record = None

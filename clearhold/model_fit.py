@@ -245,6 +245,25 @@ def _number(text):
     return float(m.group(1)) * scale.get((m.group(2) or "").lower(), 1.0)
 
 
+RUN_ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+                   "SIGNOFF_VDD", "SIGNOFF_TEMP")
+
+
+def signoff_run(environment=None):
+    """The run that signoff gives a command bench: header, netlist, folder, corner, vdd, temp."""
+    environment = os.environ if environment is None else environment
+    missing = [name for name in RUN_ENVIRONMENT if not environment.get(name)]
+    if missing:
+        raise FitError("missing environment " + " ".join(missing))
+    try:
+        vdd, temp = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
+    except ValueError:
+        raise FitError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers")
+    return {"header": environment["SIGNOFF_HEADER"], "netlist": environment["SIGNOFF_NETLIST"],
+            "run": environment["SIGNOFF_DIR"], "corner": environment["SIGNOFF_CORNER"],
+            "vdd": vdd, "temp": temp}
+
+
 def bench_settings():
     """The sfdr bench's record and the stimulus's clock and source, read from the decks."""
     stimulus = open(os.path.join(ROOT, "benches/common/stimulus.spice")).read()

@@ -189,7 +189,9 @@ figures.
        at tt. It runs the RTL with the routed block's delays (SDF at tt) around
        the model. Only the flow's bench has ``no_corners``.
      - ``logic`` at tt: rows ``logic_bench``, ``logic_reset``; the fault
-       ``lead_tap_swap`` (the flow reroutes the patched RTL)
+       ``lead_tap_swap`` (the flow reroutes the patched RTL);
+       ``tests/cases/test_logic_bench.py`` (known delays, a short lead, a
+       gain error, a missing SDF)
    * - E4: the model-moving fault cannot be caught on the gap row
      - medium
      - The project's row ``model_sfdr`` holds the model's own SFDR at tt (the

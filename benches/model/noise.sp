@@ -1,13 +1,10 @@
 * model noise: the OTA closed in its hold configuration
 
-* The OTA is biased by the bias block and closed around capacitors of the
-* fitted Cs (fitted.spice, written by the fit) into the 2 pF loads. Noiseless
-* 1 GOhm servos hold x about vcmi and null the differential output at DC, and
-* an ideal common-mode loop on ctrl holds the outputs at vcmo, so that .op is
-* defined. The differential output noise is integrated from 1 kHz, below the
-* rate of a 1024-point record, to 10 GHz. The CMFB's capacitors are left out
-* of the loads, so the loop's bandwidth and the noise read high. The input
-* device's gate capacitance is printed for the feedback factor.
+* .noise needs an operating point, which the core's bootstrapped switches do
+* not have, so the OTA alone is closed in the hold configuration, with 1 GOhm
+* servos and an ideal common-mode loop. The CMFB's capacitors are left out of
+* the load, so the noise reads high.
+
 .include fitted.spice
 .options sparse
 

@@ -1,11 +1,9 @@
 * model transfer: held levels over a staircase, with ramps and tone bursts in track
 
-* The staircase (levels.spice, written by the fit into the run folder with the
-* .tran line) sets a differential level each period, on a ramp that passes
-* through it at the hold edge, so the held output gives both the static
-* transfer and the lag of the sampling path. Early in each track phase a burst
-* at ftone rides on it, in antiphase on the two sides, for the input
-* impedance; it ends well before the sampling edge.
+* The fit writes levels.spice, the staircase and the .tran line, into the run
+* folder. Each level is reached on a ramp through the hold edge, so the held
+* output gives the sampling lag as well.
+
 .param tclkstop=1 tramp=0
 .include benches/common/macro.spice
 .include benches/common/stimulus.spice

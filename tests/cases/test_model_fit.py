@@ -222,3 +222,19 @@ def test_hold_level_slews_then_settles():
         -0.6 + 0.1 * math.exp(-2), rel=1e-12)
     with pytest.raises(FitError, match="cannot reach"):
         model_fit.settled_level(0.9, 87.5e-9, 10e6, 10e-9)
+
+
+def test_signoff_run_reads_the_environment():
+    given = model_fit.signoff_run({"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
+                                   "SIGNOFF_DIR": "/tmp/run", "SIGNOFF_CORNER": "ss_cold",
+                                   "SIGNOFF_VDD": "1.62", "SIGNOFF_TEMP": "-40"})
+    assert (given["corner"], given["vdd"], given["temp"]) == ("ss_cold", 1.62, -40.0)
+
+
+def test_signoff_run_refuses_a_missing_or_garbled_environment():
+    whole = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": "d",
+             "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
+    with pytest.raises(model_fit.FitError, match="SIGNOFF_NETLIST"):
+        model_fit.signoff_run({k: v for k, v in whole.items() if k != "SIGNOFF_NETLIST"})
+    with pytest.raises(model_fit.FitError, match="numbers"):
+        model_fit.signoff_run(dict(whole, SIGNOFF_VDD="1.8V"))

@@ -101,14 +101,14 @@ datasheet, `doc/datasheet.md`.
 ## Results
 
 The figures come from one run, **CI run 2026-12-25**: `.ci/run` on a clean
-clone with an empty HOME, which took 38 min 53 s on 8 cores (229 core-minutes).
+clone with an empty HOME, which took 29 min 35 s on 8 cores (194 core-minutes).
 The three configurations ran side by side:
 
 | configuration | time | verdict |
 |---|---|---|
-| `clear-hold` (the macro, kind models) | 2,211 s | SIGNOFF OPEN: 34 of 35 items of the specification table met; the one miss, output_cm_hold, is in `signoff/pending` |
-| `th_core` (the drawn core, kind analog) | 233 s | SIGNOFF PASS |
-| `clkgen` (the routed clock generator, kind analog) | 91 s | SIGNOFF PASS |
+| `clear-hold` (the macro, kind models) | 1,692 s | SIGNOFF OPEN: 34 of 35 items of the specification table met; the one miss, output_cm_hold, is in `signoff/pending` |
+| `th_core` (the drawn core, kind analog) | 146 s | SIGNOFF PASS |
+| `clkgen` (the routed clock generator, kind analog) | 63 s | SIGNOFF PASS |
 
 Every row of the specification is met, on the extracted core and the routed
 clock generator where the row asks for it. The datasheet, `doc/datasheet.md`,
@@ -143,9 +143,9 @@ reltol = 1e-5, where it reads 102.8 dBc.
 
 CI's time goes mostly to the sfdr runs (ten of about 6 min), the trim
 procedure (30 parts of 38 to 41 periods), the loop benches and the model
-bench. The model bench at tt reruns the transistor record, so it takes the
-longest, about 13 min, and it starts late because signoff runs the rows in
-their order. The faults ran for another 227 s.
+bench. The model bench at tt reruns the transistor record beside its fits,
+so it takes the longest, 654 s, and it starts late because signoff runs the
+rows in their order. The faults ran for another 225 s.
 
 Other documents:
 - `doc/datasheet.md` is the datasheet.
