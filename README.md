@@ -101,14 +101,14 @@ datasheet, `doc/datasheet.md`.
 ## Results
 
 The figures come from one run, **CI run 2026-12-25**: `.ci/run` on a clean
-clone with an empty HOME, which took 29 min 35 s on 8 cores (194 core-minutes).
+clone with an empty HOME, which took 28 min 43 s on 8 cores (189 core-minutes).
 The three configurations ran side by side:
 
 | configuration | time | verdict |
 |---|---|---|
-| `clear-hold` (the macro, kind models) | 1,692 s | SIGNOFF OPEN: 34 of 35 items of the specification table met; the one miss, output_cm_hold, is in `signoff/pending` |
-| `th_core` (the drawn core, kind analog) | 146 s | SIGNOFF PASS |
-| `clkgen` (the routed clock generator, kind analog) | 63 s | SIGNOFF PASS |
+| `clear-hold` (the macro, kind models) | 1,639 s | SIGNOFF OPEN: 34 of 35 items of the specification table met; the one miss, output_cm_hold, is in `signoff/pending` |
+| `th_core` (the drawn core, kind analog) | 155 s | SIGNOFF PASS |
+| `clkgen` (the routed clock generator, kind analog) | 66 s | SIGNOFF PASS |
 
 Every row of the specification is met, on the extracted core and the routed
 clock generator where the row asks for it. The datasheet, `doc/datasheet.md`,
@@ -144,8 +144,8 @@ reltol = 1e-5, where it reads 102.8 dBc.
 CI's time goes mostly to the sfdr runs (ten of about 6 min), the trim
 procedure (30 parts of 38 to 41 periods), the loop benches and the model
 bench. The model bench at tt reruns the transistor record beside its fits,
-so it takes the longest, 654 s, and it starts late because signoff runs the
-rows in their order. The faults ran for another 225 s.
+so it takes the longest, 515 s, and it starts late because signoff runs the
+rows in their order. The faults ran for another 222 s.
 
 Other documents:
 - `doc/datasheet.md` is the datasheet.

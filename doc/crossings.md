@@ -24,10 +24,10 @@ committed. A row missed here is listed under its table.
 
 | corner | delay_ns (<= 8) | gap_ns (>= 1, <= 3) | lead_ns (>= 0.5, <= 1.5) | gap2_ns (>= 0.5) |
 |---|---|---|---|---|
-| x_ss_cold | 4.517 | 2.649 | 1.125 | 1.639 |
-| x_ff_hot_low | 3.468 | 2.078 | 0.9617 | 1.207 |
-| x_ss_lowrc | 4.272 | 2.477 | 1.181 | 1.538 |
-| x_ff_highrc | 2.391 | 1.396 | 0.6222 | 0.8157 |
+| x_ss_cold | 4.735 | 2.78 | 1.164 | 1.797 |
+| x_ff_hot_low | 3.609 | 2.155 | 0.9894 | 1.293 |
+| x_ss_lowrc | 4.473 | 2.587 | 1.223 | 1.66 |
+| x_ff_highrc | 2.492 | 1.451 | 0.641 | 0.8777 |
 
 ## bias (bench bias)
 
@@ -60,11 +60,11 @@ committed. A row missed here is listed under its table.
 
 | corner | error_mv (<= 0.5) | cm_error_mv (<= 5) |
 |---|---|---|
-| x_ss_cold | 0.0293 | **5.755 (missed)** |
-| x_ff_hot_low | 0.0627 | 1.812 |
-| x_ss_lowrc | 0.0095 | 1.244 |
-| x_ff_highrc | 0.0015 | 2.568 |
+| x_ss_cold | 0.004 | **5.034 (missed)** |
+| x_ff_hot_low | 0.0642 | 1.839 |
+| x_ss_lowrc | 0.0096 | 1.178 |
+| x_ff_highrc | 0.0017 | 2.74 |
 
 ## Misses
 
-- th_core: output_cm_hold 5.755 at x_ss_cold
+- th_core: output_cm_hold 5.034 at x_ss_cold
