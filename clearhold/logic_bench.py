@@ -51,49 +51,14 @@ def compile_bench(run, top, benches):
 
 def run_bench(run, vvp, top, parameters, sdf, figure):
     """Run one testbench with the routed block's delays; return its figures."""
-    result = subprocess.run(["vvp", "-n", vvp, f"+model_params={parameters}", f"+sdf={sdf}"],
-                            capture_output=True, text=True, cwd=run)
-    text = result.stdout + result.stderr
-    with open(os.path.join(run, top + ".log"), "w") as f:
-        f.write(text)
+    text = model_bench.run_vvp(run, top, [vvp, f"+model_params={parameters}", f"+sdf={sdf}"])
     for line in text.splitlines():
         if line.startswith("logic bench: FAIL") or line.startswith("reset test:"):
             print(line, flush=True)
-    if result.returncode != 0 or "FATAL" in text:
-        raise FitError(f"vvp {top}: " + text.strip()[-2000:])
-    if "SDF ERROR" in text or "SDF WARNING" in text:
-        raise FitError(f"vvp {top}: the routed block's delays were not annotated: "
-                       + "; ".join(l for l in text.splitlines() if l.startswith("SDF")))
     figures = printed_figures(text.splitlines())
     if figure not in figures:
         raise FitError(f"vvp {top}: no '{figure} = N' line")
     return figures
-
-
-def record(run, vvp, parameters, settings):
-    """The sfdr bench's coherent record of the model, with the routed block's delays."""
-    name = "record"
-    path = os.path.join(run, name + ".txt")
-    if os.path.exists(path):
-        os.remove(path)
-    args = ["vvp", "-n", vvp, f"+model_params={parameters}", f"+sdf={SDF}", f"+record={path}",
-            f"+points={settings['points']}", f"+bin={settings['bin']}", f"+warm={settings['warm']}",
-            f"+amplitude_v={settings['amplitude_v']}", f"+period_s={settings['period_s']}",
-            f"+clock_rise_s={settings['clock_rise_s']}", f"+clock_fall_s={settings['clock_fall_s']}",
-            f"+read_s={settings['read_s']}", f"+input_step_s={model_bench.STEP}"]
-    result = subprocess.run(args, capture_output=True, text=True, cwd=run)
-    text = result.stdout + result.stderr
-    with open(os.path.join(run, name + ".log"), "w") as f:
-        f.write(text)
-    if result.returncode != 0 or "FATAL" in text or "SDF ERROR" in text or "SDF WARNING" in text:
-        raise FitError(f"vvp {name}: " + text.strip()[-2000:])
-    try:
-        held = spectrum.load(path)
-    except (OSError, spectrum.RecordError) as err:
-        raise FitError(f"vvp {name}: {err}")
-    if len(held) != settings["points"]:
-        raise FitError(f"vvp {name}: {len(held)} samples written, {settings['points']} expected")
-    return held
 
 
 def say(text):
@@ -136,7 +101,8 @@ def main():
         # the model's record, clocked by the RTL
         say(f"Icarus: the model's {settings['points']}-point record clocked by the RTL")
         vvp = compile_bench(run, "model_tb", [os.path.join(ROOT, "model", "model_tb.sv"), CLOCK_RTL])
-        held = record(run, vvp, path, settings)
+        held = model_bench.run_model(run, vvp, path, "record", settings["points"],
+                                     settings["bin"], settings, extra=[f"+sdf={SDF}"])
         model = spectrum.analyse(held, settings["points"], settings["bin"])
         figures.update({"sfdr_dbc": model["sfdr_dbc"], "hd2_dbc": model["hd2_dbc"],
                         "hd3_dbc": model["hd3_dbc"]})

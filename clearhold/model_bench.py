@@ -63,7 +63,25 @@ def compile_model(run):
     return out
 
 
-def run_model(run, vvp, parameters, name, points, tone_bin, settings, step=STEP):
+def run_vvp(run, name, args):
+    """Run a compiled Icarus bench in the run folder; return what it printed.
+
+    A non-zero exit, a $fatal, or any SDF error or warning (delays that were
+    not annotated) stops the bench.
+    """
+    result = subprocess.run(["vvp", "-n", *args], capture_output=True, text=True, cwd=run)
+    text = result.stdout + result.stderr
+    with open(os.path.join(run, name + ".log"), "w") as f:
+        f.write(text)
+    if result.returncode != 0 or "FATAL" in text:
+        raise FitError(f"vvp {name}: " + text.strip()[-2000:])
+    if "SDF ERROR" in text or "SDF WARNING" in text:
+        raise FitError(f"vvp {name}: delays not annotated: "
+                       + "; ".join(l for l in text.splitlines() if l.startswith("SDF")))
+    return text
+
+
+def run_model(run, vvp, parameters, name, points, tone_bin, settings, step=STEP, extra=()):
     """One coherent record of the model; return its held samples."""
     read_steps = settings["read_s"] / step
     if abs(read_steps - round(read_steps)) > 1e-6:
@@ -72,17 +90,13 @@ def run_model(run, vvp, parameters, name, points, tone_bin, settings, step=STEP)
     record = os.path.join(run, name + ".txt")
     if os.path.exists(record):
         os.remove(record)
-    args = ["vvp", "-n", vvp, f"+model_params={parameters}", f"+record={record}",
-            f"+points={points}", f"+bin={tone_bin}", f"+warm={settings['warm']}",
-            f"+amplitude_v={settings['amplitude_v']}", f"+period_s={settings['period_s']}",
-            f"+clock_rise_s={settings['clock_rise_s']}",
-            f"+clock_fall_s={settings['clock_fall_s']}",
-            f"+read_s={settings['read_s']}", f"+input_step_s={step}"]
-    result = subprocess.run(args, capture_output=True, text=True)
-    with open(os.path.join(run, name + ".log"), "w") as f:
-        f.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise FitError(f"vvp {name}: " + (result.stdout + result.stderr).strip()[-2000:])
+    run_vvp(run, name, [vvp, f"+model_params={parameters}", f"+record={record}",
+                        f"+points={points}", f"+bin={tone_bin}", f"+warm={settings['warm']}",
+                        f"+amplitude_v={settings['amplitude_v']}",
+                        f"+period_s={settings['period_s']}",
+                        f"+clock_rise_s={settings['clock_rise_s']}",
+                        f"+clock_fall_s={settings['clock_fall_s']}",
+                        f"+read_s={settings['read_s']}", f"+input_step_s={step}", *extra])
     try:
         held = spectrum.load(record)
     except (OSError, spectrum.RecordError) as err:

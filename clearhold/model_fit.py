@@ -177,12 +177,12 @@ def ktc_noise(temp_c, cs, beta):
 
 # ---- ngspice ----
 
-def deck_text(template, header, netlist):
-    """A deck of benches/ on signoff's header and netlist instead of the schematics."""
+def deck_text(template, header, netlist, above=ABOVE_CELLS):
+    """A deck of benches/ on signoff's header and netlist, with the files above them."""
     text = open(os.path.join(ROOT, template)).read()
     includes = [f".include {header}", f".include {netlist}"]
     if MACRO_INCLUDE in text:
-        includes += [f".include {os.path.join(ROOT, path)}" for path in ABOVE_CELLS]
+        includes += [f".include {os.path.join(ROOT, path)}" for path in above]
         text = text.replace(MACRO_INCLUDE, "\n".join(includes))
     else:
         title, body = text.split("\n", 1)

@@ -3,12 +3,12 @@ import os
 import subprocess
 import sys
 
-from clearhold import spectrum
+from clearhold import model_fit, spectrum
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "sfdr.sp")
-MACRO_INCLUDE = ".include benches/common/macro.spice"
-STIMULUS_INCLUDE = ".include benches/common/stimulus.spice"
+MACRO_INCLUDE = model_fit.MACRO_INCLUDE
+STIMULUS_INCLUDE = model_fit.STIMULUS_INCLUDE
 SCHEMATIC = ["blocks/bootsw.spice", "blocks/sampcap.spice", "blocks/ota.spice",
              "blocks/cmfb.spice", "blocks/th_core.spice",
              "top/wireloads.spice", "top/clear_hold.spice"]
@@ -20,13 +20,7 @@ def deck_text(header, netlist):
     for line in (MACRO_INCLUDE, STIMULUS_INCLUDE):
         if line not in text:
             raise ValueError(f"{DECK}: no line '{line}'")
-    title, body = text.split("\n", 1)
-    includes = [f".include {header}", f".include {netlist}"]
-    includes += [f".include {os.path.join(ROOT, path)}" for path in SCHEMATIC]
-    body = body.replace(MACRO_INCLUDE, "\n".join(includes))
-    body = body.replace(STIMULUS_INCLUDE,
-                        f".include {os.path.join(ROOT, 'benches/common/stimulus.spice')}")
-    return title + "\n" + body
+    return model_fit.deck_text(os.path.relpath(DECK, ROOT), header, netlist, above=SCHEMATIC)
 
 
 def main():

@@ -35,9 +35,12 @@ XDUT vinp vinn outp outn clk iref t4 t3 t2 t1 t0 vdd 0 clear_hold
 class Part:
     """The macro in one ngspice session, read as a tester reads it."""
 
-    def __init__(self, session, vdd):
+    def __init__(self, session, vdd, budget=MAX_PERIODS, reserve=2 * NTEMP, purpose="search"):
         self.s = session
         self.vdd = vdd
+        self.budget = budget
+        self.reserve = reserve
+        self.purpose = purpose
         self.period = NWARM - PER_CODE     # the next read is PER_CODE periods on
         self.code = None
         self.started = False
@@ -51,8 +54,8 @@ class Part:
         if code != self.code:
             self.set_code(code)
         self.period += PER_CODE
-        if self.period + 1 > MAX_PERIODS - 2 * NTEMP:
-            raise TrimError(f"the search needs more than {MAX_PERIODS} periods")
+        if self.period + 1 > self.budget - self.reserve:
+            raise TrimError(f"the {self.purpose} needs more than {self.budget} periods")
         self.s.run_to(self.period * TCLK + T_READ, first=not self.started)
         self.started = True
         value = 1e3 * (self.s.last("v(outp)") - self.s.last("v(outn)"))

@@ -9,27 +9,11 @@ sys.path.insert(0, ROOT)
 
 from clearhold.ngsession import Session, SessionError  # noqa: E402
 from clearhold.trim import FULL_SCALE, SETTLE_MV, SETTLE_READS, TrimError  # noqa: E402
-from clearhold.trim_bench import DECK, NWARM, PER_CODE, T_READ, TCLK, Part  # noqa: E402
+from clearhold.trim_bench import DECK, NWARM, TCLK, Part  # noqa: E402
 
 # Up to four readings a code on average; a code that needs more than
 # SETTLE_READS readings stops the sweep.
 MAX_PERIODS = NWARM + 4 * (2 * FULL_SCALE + 1)
-
-
-class SweepPart(Part):
-    """The trim bench's part, with the sweep's own period budget."""
-
-    def read(self, code):
-        if code != self.code:
-            self.set_code(code)
-        self.period += PER_CODE
-        if self.period + 1 > MAX_PERIODS:
-            raise TrimError(f"the sweep needs more than {MAX_PERIODS} periods")
-        self.s.run_to(self.period * TCLK + T_READ, first=not self.started)
-        self.started = True
-        value = 1e3 * (self.s.last("v(outp)") - self.s.last("v(outn)"))
-        print(f"read period {self.period:3d} code {code:+3d} {value:+.4f} mV", flush=True)
-        return value
 
 
 def reading(part, code):
@@ -72,7 +56,7 @@ def main():
     session = Session(deck, cwd=run, log=os.path.join(run, "trim_sweep.ngspice.log"))
     try:
         session.cmd("save v(outp) v(outn)")
-        part = SweepPart(session, vdd)
+        part = Part(session, vdd, budget=MAX_PERIODS, reserve=0, purpose="sweep")
         for code in range(-FULL_SCALE, FULL_SCALE + 1):
             value, reads = settled(part, code)
             rows.append((code, value, reads))
