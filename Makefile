@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup gp layout extract flow test check signoff sfdr crossings plots clean
+.PHONY: all setup gp layout extract flow test check signoff sfdr crossings convergence plots clean
 
 all: gp layout extract flow
 
@@ -41,21 +41,30 @@ sfdr: all
 	signoff sim signoff/clear-hold.toml sfdr --corner tt
 
 # Every configuration in signoff/, whole and side by side; each log ends in its
-# verdict, and each configuration's time is printed
+# verdict, and each configuration's wall time and core time (user + sys of the
+# signoff run, from the shell's times) are printed
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
 	@mkdir -p build/logs; status=0; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	  ( s=$$(date +%s); signoff run $$c > build/logs/$$n.log 2>&1; rc=$$?; \
-	    echo "$$rc $$(( $$(date +%s) - s ))" > build/logs/$$n.status ) & \
+	    times > build/logs/$$n.times; \
+	    core=$$(tr -s ' \n' ' ' < build/logs/$$n.times | awk '{ split($$3, u, "m"); split($$4, y, "m"); \
+	      sub("s", "", u[2]); sub("s", "", y[2]); printf "%d", 60 * (u[1] + y[1]) + u[2] + y[2] }'); \
+	    echo "$$rc $$(( $$(date +%s) - s )) $$core" > build/logs/$$n.status ) & \
 	done; wait; \
-	for c in $(CONFIGS); do n=$$(basename $$c .toml); read rc secs < build/logs/$$n.status; \
-	  echo "== signoff run $$c (exit $$rc, $$secs s)"; cat build/logs/$$n.log; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); read rc secs core < build/logs/$$n.status; \
+	  echo "== signoff run $$c (exit $$rc, $$secs s, $$core core-s)"; cat build/logs/$$n.log; \
 	  [ "$$rc" = 0 ] || status=1; done; exit $$status
 
 # Block benches at the crossings of the ranges, outside CI: doc/crossings.md
 crossings: all
 	$(PYTHON) -m clearhold.crossings
+
+# Each bench at its own tolerance and at ten times tighter, at its worst
+# corner and sample: doc/convergence.md
+convergence: all
+	$(PYTHON) -m clearhold.convergence
 
 # Datasheet plots into doc/plots; sfdr_corners reads the last whole signoff run
 plots: all

@@ -17,6 +17,8 @@
 + sin(2*pi*4e+07*x + 53.5724)}
 .csparam tva={tva} tia={tia} tlead={tlead} tw={tw}
 .include benches/common/hold_loop.spice
+.options reltol=1e-3
+.options klu
 
 * break at ctrl, where the CMFB drives the OTA's load gates
 Vmc ctrl mc 0

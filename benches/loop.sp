@@ -19,6 +19,8 @@
 + sin(2*pi*1.6e+08*x + 63.3555) + sin(2*pi*2e+08*x + 69.2459)}
 .csparam tva={tva} tia={tia} tlead={tlead} tw={tw}
 .include benches/common/hold_loop.spice
+.options reltol=1e-3
+.options klu
 
 * break at the OTA inputs, both sides in opposition
 Vmp xp mp 0

@@ -4,6 +4,8 @@
 .csparam vsup={vdd}
 .include benches/common/macro.spice
 .include benches/common/stimulus.spice
+.options reltol=1e-4
+.options klu
 
 * differential input, 1.2 Vppd at 31/64 fs
 Vsp sp 0 sin({vdd/2} {ampl} {fin})

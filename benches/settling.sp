@@ -5,6 +5,8 @@
 .param tclkstop=2.55u tramp=0
 .include benches/common/macro.spice
 .include benches/common/stimulus.spice
+.options reltol=1e-4
+.options klu
 
 * full-scale step at 2.42 us, in the track phase of period 12
 Vsp sp 0 pwl(0 {vdd/2-0.3} 2.42u {vdd/2-0.3} 2.421u {vdd/2+0.3})

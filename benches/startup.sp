@@ -4,6 +4,8 @@
 .param tclkstop=1 tramp=200n
 .include benches/common/macro.spice
 .include benches/common/stimulus.spice
+.options reltol=1e-4
+.options klu
 
 * constant input, -0.4 V differential about vdd/2
 Esp sp0 0 vdd 0 0.5

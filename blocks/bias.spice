@@ -58,63 +58,127 @@ XKM vbcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8
 XKC vbnc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 m=1
 XKN vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 m=1
 
-* reference divider, 50 equal units: vcmo = 25/50 vdd, vcmi = 11/50 vdd
-XRT01 vdd rt1 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT02 rt1 rt2 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT03 rt2 rt3 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT04 rt3 rt4 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT05 rt4 rt5 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT06 rt5 rt6 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT07 rt6 rt7 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT08 rt7 rt8 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT09 rt8 rt9 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT10 rt9 rt10 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT11 rt10 rt11 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT12 rt11 rt12 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT13 rt12 rt13 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT14 rt13 rt14 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT15 rt14 rt15 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT16 rt15 rt16 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT17 rt16 rt17 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT18 rt17 rt18 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT19 rt18 rt19 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT20 rt19 rt20 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT21 rt20 rt21 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT22 rt21 rt22 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT23 rt22 rt23 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT24 rt23 rt24 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRT25 rt24 vcmo vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRM01 vcmo rm1 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRM02 rm1 rm2 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRM03 rm2 rm3 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRM04 rm3 rm4 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRM05 rm4 rm5 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRM06 rm5 rm6 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRM07 rm6 rm7 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRM08 rm7 rm8 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRM09 rm8 rm9 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRM10 rm9 rm10 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRM11 rm10 rm11 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRM12 rm11 rm12 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRM13 rm12 rm13 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRM14 rm13 vcmi vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRB01 vcmi rb1 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRB02 rb1 rb2 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRB03 rb2 rb3 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRB04 rb3 rb4 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRB05 rb4 rb5 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRB06 rb5 rb6 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRB07 rb6 rb7 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRB08 rb7 rb8 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRB09 rb8 rb9 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRB10 rb9 rb10 vss sky130_fd_pr__res_high_po w=1 l=4.33
-XRB11 rb10 vss vss sky130_fd_pr__res_high_po w=1 l=4.33
+* vcmr divider, 50 equal units: vcmr = vdd/2, the buffer's reference
+* units 1.41 um wide, the kit generator's width; 8 uA a string
+* Nothing loads it, so the x plates' charge on vcmi does not reach vcmo.
+XRT01 vdd rt1 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT02 rt1 rt2 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT03 rt2 rt3 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT04 rt3 rt4 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT05 rt4 rt5 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT06 rt5 rt6 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT07 rt6 rt7 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT08 rt7 rt8 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT09 rt8 rt9 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT10 rt9 rt10 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT11 rt10 rt11 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT12 rt11 rt12 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT13 rt12 rt13 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT14 rt13 rt14 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT15 rt14 rt15 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT16 rt15 rt16 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT17 rt16 rt17 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT18 rt17 rt18 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT19 rt18 rt19 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT20 rt19 rt20 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT21 rt20 rt21 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT22 rt21 rt22 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT23 rt22 rt23 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT24 rt23 rt24 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRT25 rt24 vcmr vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB01 vcmr rb1 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB02 rb1 rb2 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB03 rb2 rb3 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB04 rb3 rb4 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB05 rb4 rb5 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB06 rb5 rb6 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB07 rb6 rb7 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB08 rb7 rb8 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB09 rb8 rb9 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB10 rb9 rb10 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB11 rb10 rb11 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB12 rb11 rb12 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB13 rb12 rb13 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB14 rb13 rb14 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB15 rb14 rb15 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB16 rb15 rb16 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB17 rb16 rb17 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB18 rb17 rb18 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB19 rb18 rb19 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB20 rb19 rb20 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB21 rb20 rb21 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB22 rb21 rb22 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB23 rb22 rb23 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB24 rb23 rb24 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRB25 rb24 vss vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+
+* vcmi divider from vcmo, 25 units: vcmi = 11/25 vcmo = 0.22 vdd
+* The buffer holds it, and it is the buffer's sink, with no bias of its own
+* to overshoot at power-up.
+XRI01 vcmo ri1 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRI02 ri1 ri2 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRI03 ri2 ri3 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRI04 ri3 ri4 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRI05 ri4 ri5 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRI06 ri5 ri6 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRI07 ri6 ri7 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRI08 ri7 ri8 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRI09 ri8 ri9 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRI10 ri9 ri10 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRI11 ri10 ri11 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRI12 ri11 ri12 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRI13 ri12 ri13 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRI14 ri13 vcmi vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRJ01 vcmi rj1 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRJ02 rj1 rj2 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRJ03 rj2 rj3 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRJ04 rj3 rj4 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRJ05 rj4 rj5 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRJ06 rj5 rj6 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRJ07 rj6 rj7 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRJ08 rj7 rj8 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRJ09 rj8 rj9 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRJ10 rj9 rj10 vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+XRJ11 rj10 vss vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+
+* vcmo buffer: vcmo follows vcmr
+* The CMFB's bootstrapped switches draw their boost charge from vcmo at each
+* phase edge, which no divider within the power budget holds.
+* input pair, large for matching
+XB1 bd bf bs vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XB2 ba vcmr bs vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* loop break at the feedback gate, for the vcmobuf bench
+VFB bf vcmo 0
+* mirror, degenerated for matching
+XB3 bd bd sd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XB4 ba bd sa vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRS3 vdd sd vss sky130_fd_pr__res_high_po w=0.35 l=97
+XRS4 vdd sa vss sky130_fd_pr__res_high_po w=0.35 l=97
+* tail, a fifth of a leg
+XB5 bs iref vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=4 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+* output stage, sourcing the vcmi divider's 8 uA
+* XB6's Vsg at its current matches the mirror's with its drop, so that the
+* pair's drains sit alike (no systematic offset).
+XB6 vcmo ba vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=1 nf=3 ad=6.09 as=6.09 pd=42.58 ps=42.58
+* Miller compensation, zero below the crossover
+* Cc puts the crossover well under the first stage's own poles (the long
+* pair's and the degenerated mirror's); any larger and vcmo slews too slowly
+* after a supply ramp.
+XRZ ba bz vss sky130_fd_pr__res_high_po w=0.35 l=75
+XCC bz vcmo sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=1
 
 * reference decoupling
 * Split it between the rails in the divider's ratio, so that each reference
 * starts at its level as the supply ramps.
-XKO1 vcmo vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=5
-XKO2 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=5
-XKI1 vcmi vdd sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 m=6
-XKI2 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 m=19
+* vcmr: the buffer's input only
+* XKR3 matches the pair's gate capacitance to the substrate.
+XKR1 vcmr vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=5
+XKR2 vcmr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=5
+XKR3 vcmr vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* vcmo: the boost charge of each edge
+XKO1 vcmo vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=10
+XKO2 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=10
+* vcmi: the x plates' charge at each p1e
+XKI1 vcmi vdd sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 m=3
+XKI2 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 m=10
 .ends bias

@@ -109,8 +109,7 @@ def run_model(run, vvp, parameters, name, points, tone_bin, settings, step=STEP,
 def start_transistor_record(run, header, netlist):
     """Start the sfdr bench's deck on signoff's netlists with reltol = TRANSISTOR_RELTOL."""
     text = model_fit.deck_text("benches/sfdr.sp", header, netlist)
-    title, body = text.split("\n", 1)
-    return model_fit.start_deck(run, "sfdr", f"{title}\n.options reltol={TRANSISTOR_RELTOL}\n{body}")
+    return model_fit.start_deck(run, "sfdr", model_fit.with_reltol(text, TRANSISTOR_RELTOL))
 
 
 def transistor_record(run, started):

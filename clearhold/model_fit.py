@@ -32,6 +32,7 @@ RAMP_STOP = 120e-9
 # hold step: slew where the output crosses this band of the step, tau on the tail
 SLEW_BAND = (0.25, 0.65)
 TAIL = (0.005, 0.05)     # tau fitted where the error lies in this band of the step
+KLU = True               # KLU as the staircase's solver
 
 
 class FitError(RuntimeError):
@@ -189,6 +190,32 @@ def deck_text(template, header, netlist, above=ABOVE_CELLS):
         text = title + "\n" + "\n".join(includes) + "\n" + body
     return text.replace(STIMULUS_INCLUDE,
                         f".include {os.path.join(ROOT, 'benches/common/stimulus.spice')}")
+
+
+RELTOL_LINE = re.compile(r"^\.options?\s+reltol\s*=\s*\S+\s*$", re.I | re.M)
+
+
+def with_reltol(text, reltol):
+    """A deck's text with its reltol line set to reltol, or one added after the title."""
+    line = f".options reltol={reltol:g}"
+    found = RELTOL_LINE.findall(text)
+    if len(found) > 1:
+        raise FitError(f"the deck sets reltol {len(found)} times")
+    if found:
+        return RELTOL_LINE.sub(line, text)
+    title, body = text.split("\n", 1)
+    return f"{title}\n{line}\n{body}"
+
+
+KLU_LINE = re.compile(r"^\.options?\s+klu\s*$", re.I | re.M)
+
+
+def with_klu(text):
+    """A deck's text with KLU as its solver."""
+    if KLU_LINE.search(text):
+        return text
+    title, body = text.split("\n", 1)
+    return f"{title}\n.options klu\n{body}"
 
 
 def start_deck(run, name, text):
@@ -362,7 +389,8 @@ def transfer_run(run, header, netlist, vdd, settings, clock=None):
     levels_text, reads = staircase(vdd, settings)
     with open(os.path.join(run, "levels.spice"), "w") as f:
         f.write(levels_text)
-    run_deck(run, "transfer", deck_text("benches/model/transfer.sp", header, netlist))
+    text = deck_text("benches/model/transfer.sp", header, netlist)
+    run_deck(run, "transfer", with_klu(text) if KLU else text)
     names = ["v(outp)", "v(outn)", "v(vinp)", "v(vinn)", "i(vmp)", "i(vmn)"]
     data = read_columns(os.path.join(run, "transfer.txt"), names)
     return transfer_figures(data, reads, settings, clock["clock_p2_rise_s"])

@@ -12,6 +12,7 @@ STIMULUS_INCLUDE = model_fit.STIMULUS_INCLUDE
 SCHEMATIC = ["blocks/bootsw.spice", "blocks/sampcap.spice", "blocks/ota.spice",
              "blocks/cmfb.spice", "blocks/th_core.spice",
              "top/wireloads.spice", "top/clear_hold.spice"]
+RELTOL = 3e-5
 
 
 def deck_text(header, netlist):
@@ -20,7 +21,8 @@ def deck_text(header, netlist):
     for line in (MACRO_INCLUDE, STIMULUS_INCLUDE):
         if line not in text:
             raise ValueError(f"{DECK}: no line '{line}'")
-    return model_fit.deck_text(os.path.relpath(DECK, ROOT), header, netlist, above=SCHEMATIC)
+    text = model_fit.deck_text(os.path.relpath(DECK, ROOT), header, netlist, above=SCHEMATIC)
+    return model_fit.with_reltol(text, RELTOL)
 
 
 def main():

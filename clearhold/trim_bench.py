@@ -11,6 +11,8 @@ NWARM = 7              # periods before the first reading
 PER_CODE = 1           # periods from a code change to its reading
 NTEMP = 6              # periods of each temperature transient
 MAX_PERIODS = 50       # budget a sample, the two temperature runs included
+RELTOL = 1e-3
+KLU = True
 
 DECK = """* trim bench: the macro with its inputs shorted to the common mode
 
@@ -27,7 +29,8 @@ Esn sn 0 vdd 0 0.5
 
 XDUT vinp vinn outp outn clk iref t4 t3 t2 t1 t0 vdd 0 clear_hold
 
-.tran 0.2n {tstop} 0 0.5n
+.options reltol={reltol:g}
+{klu}.tran 0.2n {tstop} 0 0.5n
 .end
 """
 
@@ -87,7 +90,8 @@ def main():
     deck = os.path.join(run, "trim.sp")
     with open(deck, "w") as f:
         f.write(DECK.format(header=os.environ["SIGNOFF_HEADER"],
-                            netlist=os.environ["SIGNOFF_NETLIST"], root=root,
+                            netlist=os.environ["SIGNOFF_NETLIST"], root=root, reltol=RELTOL,
+                            klu=".options klu\n" if KLU else "",
                             tstop=f"{MAX_PERIODS * TCLK:.6e}"))
     session = Session(deck, cwd=run, log=os.path.join(run, "trim.ngspice.log"))
     try:

@@ -3,8 +3,10 @@ Design review
 
 Each case found by the reviews of the plan ("design review of the plan",
 R1-R11; the second review of the plan, case 1), of the first cut (D1-D12) and
-of the revised plan (E1-E5), with its severity, what was done, and the test or
-run that covers it. A bench named below is a bench of
+of the revised plan (E1-E5), of the landed macro (G1-G15) and of the modes
+plan (H1-H5), with its severity, what was done, and the test or run that
+covers it. A case marked "left to" belongs to a later piece of work and is
+not handled yet. A bench named below is a bench of
 ``signoff/clear-hold.toml`` unless another configuration is named; "CI" is the
 run of ``.ci/run`` that the README's results name, which also gives the
 figures.
@@ -114,8 +116,8 @@ figures.
        the outputs are shorted together in track. The bias block's replicas
        balance the folded branches with ``ctrl`` at ``vbcm``.
      - ``settling`` row ``output_cm_hold`` (within 5 mV of vcmo 80 ns into
-       hold), every corner; missed by under 0.1 mV at ss_cold and ff_hot on
-       the extraction, and pending with its attempts in ``doc/failures.md``
+       hold), every corner; missed at ff_hot on the extraction, and pending
+       with its attempts in ``doc/failures.md`` (see G2)
    * - D3: the OTA's tail leaves saturation in hold at ss_cold
      - high
      - ``vcmi`` = 0.22 vdd; the tail's replica sits at the tail's own Vsd; the
@@ -152,9 +154,9 @@ figures.
    * - D9: benches drive the clock with no source impedance
      - medium
      - Every macro bench takes its clock from ``benches/common/stimulus.spice``
-       (50 ohm, 1 ns edges); the ``clkgen`` bench likewise. The unit benches
-       of a switch (``bootsw``, and ``bias``'s stand-ins for the core's loads)
-       drive the switch gates directly, with 0.2 ns edges.
+       (50 ohm, 1 ns edges); the ``clkgen`` bench likewise. The unit bench
+       of a switch (``bootsw``) drives the switch gates directly, with 0.2 ns
+       edges.
      - every macro bench; ``clkgen``
    * - D10: nothing guards the DAC's major carry with mismatch
      - high
@@ -210,3 +212,97 @@ figures.
      - ``flow``: rows ``flow_violations``, ``flow_slack_slow``,
        ``flow_slack_fast``; ``clkgen`` (lead, gap, track-edge gap) at every
        corner on the routed block
+   * - G1: the model agrees with the transistors because it is fitted to them
+     - high
+     - Left to the work on the model: each parameter from a block run, and a
+       second record that no fit has seen. Not done in this revision.
+     - later: ``model`` at tt, both gaps with each side's HD3
+   * - G2: the output common-mode miss is a static offset, and its pending
+       reason is false
+     - high
+     - The dynamic part was a CMFB switch that lagged the output (G15), and
+       is mended. The static part, ctrl minus vbcm, is not: a slow servo of
+       ``vbcm`` was tried and not kept (``doc/failures.md``). The pending
+       reason of ``output_cm_hold`` states what was measured.
+     - ``settling`` rows ``settling`` and ``output_cm_hold`` at every corner,
+       extracted core
+   * - G3: the reference kick rows pass on ideal stand-ins
+     - high
+     - The kick rows are measured on the whole macro (``benches/refs.sp``), at
+       each fall of p1e, against vdd/2 and 0.22 vdd. ``benches/bias.sp`` has
+       no stand-ins left. vcmo is driven by a buffer from its own divider,
+       and vcmi divides vcmo.
+     - ``refs`` rows ``bias_kick_vcmo`` and ``bias_kick_vcmi`` at every
+       corner; ``vcmo_buffer`` row ``vcmo_buffer_pm``
+   * - G4: the x and ctrl routes are not drawn
+     - high
+     - Left to the work on the core's layout.
+     - later: ``loop``, ``settling`` and ``sfdr`` on the extraction
+   * - G5: the OTA's layout couples the outputs into the common-mode control
+     - medium
+     - Left to the work on the core's layout.
+     - later: the extracted asymmetry row
+   * - G6: matching is not drawn where the plan says it is
+     - medium
+     - Left to the work on the core's layout.
+     - later: LVS and the extracted rows
+   * - G7: boosted wells sit beside the vdd well with no tap between
+     - medium
+     - Left to the work on the core's layout.
+     - later: DRC and the layout picture
+   * - G8: the layout script routes by search, and the extraction's merge
+       moves junction areas
+     - medium
+     - Left to the work on the core's layout.
+     - later: per-node junction areas before and after the merge
+   * - G9: the noise estimate is miscomputed
+     - medium
+     - Left to the work on the model.
+     - later: the model's noise figure at every corner
+   * - G10: some logic checks cannot fail
+     - medium
+     - Left to the work on the model and logic.
+     - later: tests; ``flow_slack_slow`` and ``flow_slack_fast``
+   * - G11: the README does not open with its results
+     - low
+     - Left to the work on the model and the documents.
+     - later: the README
+   * - G12: the wire loads assume a floor plan smaller than the core
+     - medium
+     - Left to the work on the core's layout.
+     - later: ``clkgen_lead`` and ``phase_margin`` on the new estimates
+   * - G13: start-up at ss_cold waits on a late reference step
+     - medium
+     - The step came from the simulator. At reltol 1e-3 the charge that the
+       CMFB's small switches draw from vcmo was integrated 10-20 % short over
+       periods 7 to 13 and then jumped; at 1e-4 and 1e-5 it is steady and the
+       unchanged design started in 7 periods. ``startup`` runs at 1e-4, and
+       the vcmo buffer no longer lets that charge move vcmo.
+     - ``startup`` at every corner; its pair at ss_cold in
+       ``doc/convergence.md``
+   * - G14: the trim search can settle on the wrong window
+     - high
+     - Left to the work on the trim procedure.
+     - later: the procedure's tests with parts that settle over several
+       readings
+   * - G15: the headline SFDR passes in CI only through the simulator's
+       tolerance
+     - high
+     - Every bench whose figure lies within a few millivolts or beyond about
+       70 dB runs at a tolerance at which it has converged, each shown once
+       against ten times tighter (``doc/convergence.md``, ``make
+       convergence``). The common-mode swing of sample 2 came from the CMFB's
+       output-side switches, which at wsw = 1 lost a third of their boost to
+       the layout's wiring and lagged the output at the top of the swing at
+       ss_cold (``doc/failures.md``, "Common mode in the hold"). They are now
+       wsw = 10.
+     - ``sfdr`` at every corner, two samples, reltol 1e-4, with each side's
+       HD2 and the common mode's p-p at the sampling instants (``p_hd2_dbc``,
+       ``n_hd2_dbc``, ``cm_pp_mv``); ``bootsw`` rows ``bootsw_stress_small``,
+       ``bootsw_charge_small_on`` and ``bootsw_charge_small_off`` at wsw_cm 1
+       and 10
+   * - H1-H5: the modes plan
+     - medium to high
+     - Left to the work on the modes; the architecture's modes section
+       carries each fix.
+     - later: the mode rows

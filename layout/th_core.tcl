@@ -682,6 +682,7 @@ proc bsrow {entries x y gap} {
 
 # Sizes of the cells
 bootsw_cell bootsw12 12
+bootsw_cell bootsw10 10
 bootsw_cell bootsw1 1
 nswpair_cell nswpair 1 0.15
 
@@ -697,8 +698,8 @@ set XE 700.0
 # Row A' (12 cells, the widest row) sets the axis XC; every row is centred on
 # it, p left, n right. XS24 holds XS2 and XS4, XS68 holds XS6 and XS8.
 set GAPA 4.0
-set rowa {XS1P bootsw1 XS3P bootsw1 XS5P bootsw1 XS7P bootsw1 XS24P nswpair XS68P nswpair
-    XS68N nswpair XS24N nswpair XS7N bootsw1 XS5N bootsw1 XS3N bootsw1 XS1N bootsw1}
+set rowa {XS1P bootsw1 XS3P bootsw10 XS5P bootsw1 XS7P bootsw10 XS24P nswpair XS68P nswpair
+    XS68N nswpair XS24N nswpair XS7N bootsw10 XS5N bootsw1 XS3N bootsw10 XS1N bootsw1}
 set wA [expr {-$GAPA}]
 foreach {i c} $rowa { set wA [expr {$wA + $BS($c,W) + $GAPA}] }
 set XA0 9.0

@@ -332,3 +332,184 @@ Each failure met while designing clear-hold: its symptom, its cause and its fix.
   beside the routed block that signoff supplies, and ngspice kept the first
   definition with only a warning.** Fix: the decks include no clock
   generator of their own, and a redefined subcircuit stops the fit.
+
+## Tolerance and CI time
+
+- **The model bench's transistor record ran at reltol 1e-4, not 1e-5.**
+  Cause: the bench put its `.options reltol=1e-5` line after the deck's
+  title, and once `benches/sfdr.sp` set `.options reltol=1e-4` of its own,
+  ngspice took the later line (a deck with both lines reports 1e-4 in
+  `option`). Fix: `clearhold.model_fit.with_reltol` replaces the deck's
+  reltol line, and refuses a deck that sets it twice; the model bench,
+  `sfdr_schematic` and the convergence runs use it.
+- **The convergence script took a missed row for a failed run.** Cause:
+  `signoff sim` exits 1 when a row is missed (output_cm_hold at ss_cold),
+  as well as on errors. Fix: an exit of 1 counts only where every row line
+  reads met, missed or measured; every figure is then read from the run
+  folders, and a missing one fails.
+
+## Common mode in the hold
+
+- **sfdr at ss_cold, mismatch sample 2, read 61.5 dBc at reltol 1e-4 (76.1
+  dBc at 1e-3).** The output common mode at the sampling instants moved
+  19.5 mV p-p with the signal, each side's HD2 at -35 dBc, and it rose about
+  30 mV 40 ns into any hold in which outn went to the top of the swing.
+  Neither the tail's headroom (vcmi two divider units lower gave the same
+  rise) nor the PMOS cascodes (190 mV over Vdsat at the top of the swing in
+  a DC sweep) were the cause. Cause: the CMFB's hold-phase switch on the
+  output side (XS3N, bootsw at wsw = 1) lost its boost in the layout. Its
+  boosted gate and top plate carry about 22 fF of extracted wiring against
+  a 57 fF boost capacitor, so the gate started about 0.95 V above the output
+  (1.31 V on the schematic) and followed a rising output only in part. At
+  the top of the swing at ss_cold the switch sat at threshold, and the
+  refresh capacitor's plate lagged outn by up to 200 mV for 60 ns, so the
+  CMFB read a common mode that was too low and pushed the real one up.
+  Sample 2's threshold mismatch made the n side the slower one. The
+  schematic does not show it. Fix: the output-side CMFB switches (XS3, XS7)
+  at wsw = 10. At wsw = 6 and 8 the unit bench's small-switch stress at
+  ss_cold read 0.140 and 0.122 V over vdd (bottom plate dipping below vss
+  at turn-on, with the gate PMOS at its width floor), and at 12 it read
+  0.169 V at ss_hot (at turn-off into 0.25 pF).
+- **Four simulations ran at once where two were meant to.** Cause: the
+  convergence script ran the two sides of the sfdr pair side by side with
+  `signoff sim -j 1` each, and `signoff sim` still runs two of a bench's
+  runs at once at `-j 1`. Fix: only pairs of single runs go side by side; a
+  pair with samples runs its two sides one after the other with `-j 2`.
+- **A convergence pair read a changed circuit.** Settling at ss_cold read
+  0.299 and 0.346 mV (error) and 7.63 and 7.82 mV (common mode) at reltol
+  1e-4 and 1e-5 at 19:47, and 0.0031 and 0.84 mV at 1e-5 four minutes
+  later: the bias block, the CMFB and the core's extraction had been changed
+  in between. Each pair's two runs start together on one circuit, so a pair
+  stands; pairs of different times are not compared with each other.
+- **Three sfdr posts of the "before" run failed on `No module named 'scipy'`.**
+  Cause: scipy was being reinstalled in the shared Python at that minute
+  (its folder is dated 19:22:32; the posts ran at 19:21:13-16), by a `pip
+  install` of another worker on this machine. Fix: none in the project; the
+  ngspice runs had finished, so their times are used, and their figures are
+  not.
+- **The KLU trial of the model's transistor record compared KLU with KLU.**
+  Cause: `.options klu` had been added to `benches/sfdr.sp` while the trials
+  were queued, and the trial's copy without KLU only left out adding the
+  line, so both runs used KLU (380 and 366 s side by side, the spread of two
+  like runs). Fix: the copy without KLU removes a KLU line, and the trial
+  fails unless the log of the one run says "Using KLU" and the other's does
+  not; the trial was run again.
+
+## References held in the running macro
+
+- **bias_kick_vcmo and bias_kick_vcmi read 3.0 mV on the bias bench, while
+  the whole macro held vcmo 11.3 mV (tt) and 12.1 mV (ss_cold) below vdd/2
+  and vcmi 6.4 and 6.2 mV below 0.22 vdd at the sampling instants.** Cause:
+  the bias bench switched ideal `sw` loads and a behavioural CMFB, which draw
+  no boost charge; in the macro the CMFB's four wsw = 1 bootstrapped switches
+  on vcmo draw about 60 fC at each p1 and p2 edge (0.6 uA), through the
+  divider's 22 kohm at vcmo, and vcmi followed through the string. Runs:
+  `build/refs/base_refs_tt`, `base_refs_ss_cold`, `diag_tt` (ammeter in the
+  vcmo port). Fix: the kick rows read the whole macro (`benches/refs.sp`),
+  and vcmo is driven by a buffer from an unloaded vcmr divider.
+- **Start-up at ss_cold took 17 periods: vcmo stepped about -1.3 mV, vcmi
+  -0.6 mV, at periods 15 and 16 (G13).** Cause: ngspice's default reltol
+  (1e-3) integrated the boosters' charge from vcmo short by up to a fifth
+  (95-104 fC a period at periods 7-13, 114-116 fC from period 14 on, against
+  116.6 fC from period 7 on at 1e-4), so vcmo sat 1.3 mV high until the time
+  steps changed. The same deck read 7 periods at reltol 1e-4 and at 1e-5,
+  with no step. Runs: `build/refs/diag_startup_ss_cold_1e-3`,
+  `diag_startup_q_1e-3`, `diag_startup_q_1e-4`, `base_startup_ss_cold`.
+  Fix: `benches/startup.sp` sets reltol 1e-4; the buffer now holds vcmo
+  whatever the boosters draw.
+- **First buffer (two stages, lag network from its high-impedance node to
+  vdd): vcmo 34 mV off at the first read period at tt, 7.5 mV at ss_hot.**
+  Cause: after the bench's start from an operating point, which leaves the
+  boost capacitors undefined and pushes about 2 pC into vcmo, the lag
+  capacitor wound up while the stage slewed, and its 1 us time constant set
+  the tail. Run: `build/refs/v1_refs_tt`, `diag_v1`. Fix: Miller
+  compensation from ba to vcmo, no integrator of its own.
+- **Buffer offset 1.1-1.5 mV with no mismatch.** Cause: ba sat 0.15-0.24 V
+  above the mirror's diode node, and the pair's drains at different levels
+  (DIBL, mirror Vds) gave a systematic offset. Fix: XB6 sized so that its Vsg
+  at its current equals the mirror's Vsg plus the degeneration drop (0.1-0.5
+  mV left across corners, `build/refs/v6_bias_*`).
+- **Start-up pulled vcmo to 0.45 V at ss_cold.** Cause: iref overshoots to
+  1.27 V while vbnc is low during the supply ramp, and an iref-mirrored sink
+  on vcmo drew far more than its 6 uA. Fix: the buffer's sink is a resistor
+  (now the vcmi divider), with no bias to overshoot.
+- **Start-up 9-12 periods at ss_cold with vcmr and vcmi on one string.**
+  Cause: the x plates dump about 0.6 pC on vcmi at the first p1e (vcmi
+  +121 mV), and the shared string carried 64 % of it to vcmr, which the
+  buffer followed for about 1 us. Runs: `build/refs/v3_startup_ss_cold`,
+  `v4_startup_ss_cold`, `diag_v3s`, `diag_v4s`. Fix: vcmr on a string that
+  nothing loads; vcmi divided from the buffered vcmo (11/25), which also
+  makes vcmi stiff.
+- **vcmr lagged vdd/2 by 37 mV at the end of the supply ramp.** Cause: the
+  input pair's gate capacitance to the substrate (40 x 4 um) on one side of
+  vcmr's decoupling split. Fix: 5 + 5 units of split and XKR3 on the vdd
+  side matching the gate's share (within 4 mV at ss_cold and ff_hot).
+- **Buffer output impedance peaked at 2.3 times the decoupling's at 5.6 MHz
+  at ff_cold (Miller 1 pF, zero resistor 110 kohm).** Cause: the zero
+  resistor put a pole on ba near the crossover. Fix: 1.5 pF with 55 kohm
+  (1.6 times at ff_cold, 1.2-1.5 elsewhere; AC decks in `build/refs/dev`),
+  at no cost in start-up periods.
+- **The settling pair of 21:52 failed: output_cm_hold "not measured".**
+  Cause: the common-mode error now reads 0.110 mV at ss_cold, and signoff
+  takes a figure 45 times under its 5 mV limit for one printed in the wrong
+  unit unless the bench lists it in `as_printed`; the settling bench lists
+  only `error_mv`. Both figures had converged (error 0.0045 and 0.0048 mV,
+  common mode 0.110 and 0.119 mV at 1e-4 and 1e-5). Fix: not in this block
+  (the bench entry is the common-mode designers'): `as_printed = ["error_mv",
+  "cm_error_mv"]` once the figure is confirmed; the convergence row stays
+  failed until then, since CI would fail the same way.
+
+## vcmo buffer's loop
+
+- **Phase margin 51.7-56.2 deg (crossover 0.91-2.27 MHz, worst at ff_hot and
+  ss_hot), output impedance up to 1.23-1.33 times the decoupling's, and vcmo
+  46-140 mV over its level after the bias bench's 1 us supply ramp.** Cause:
+  the crossover sat above the output pole gm6/C_L (123 uS into 16.7 pF, about
+  1.2 MHz at tt), the zero of 55 kohm with 1.5 pF (about 2.3 MHz) did not
+  reach it, and the first stage's own poles (the L = 4 pair's, the
+  degenerated mirror's) lie a few times above the crossover. Runs:
+  `build/buf/b0_*` (vcmobuf), `base_bias_*`. Fix: Miller capacitor 2.1 pF
+  (32 x 32 um) with 75 kohm: 71.1-73.0 deg, crossover 0.85-2.44 MHz, 70.9 deg
+  at worst over three mismatch samples; vcmo 22-107 mV over after the ramp;
+  offset and power unchanged. Runs: `build/buf/v1b_vcmobuf_*`, `v1b_bias_*`.
+- **Miller capacitor 3 pF (55 kohm): 74.5-81.5 deg, but after the 1 us ramp
+  vcmo overshot 106 mV at ff_hot (95 before) and lagged 163 mV at ss_cold
+  (113 before).** Cause: while the supply ramps, ba follows vdd and vcmo
+  follows vdd/2, so the Miller capacitor takes Cc (dvdd/dt)/2, 3 uA at
+  ff_hot, from a 1.8 uA tail, and the pair slews. Runs:
+  `build/buf/dev/runs/tran1u_c38_r55_*`. Fix: Cc kept near 2 pF; the margin
+  comes from the zero resistor.
+- **A capacitor Cc/2 from vdd to bz, feeding the ramp to XB6's gate, removed
+  the overshoot (2 mV at ff_hot) but left vcmo 306 mV low at the end of the
+  ramp at ss_cold.** Cause: it holds XB6 off while the pair is still below
+  its threshold. Run: `build/buf/dev/runs/tran_c38_r55_xz_*`. Fix: dropped.
+- **Degenerating the input pair (2 x 40 kohm) gained 6 deg but raised the
+  offset's sigma from 0.50 to 0.81 mV (30 seeds, ss_cold).** Cause: the
+  mirror's mismatch is referred to the input through the lower gm. Fix:
+  dropped.
+- **With the zero resistor at 75 kohm, the bias block alone ramped in 200 ns
+  overshoots 16 mV at tt and 41 mV at ss_hot (3 and 21 mV with the first
+  cut; 20 mV at ss_hot with 60 kohm).** Cause: not isolated; it grows
+  with the zero resistor, while the 1 us ramp's overshoot shrinks with it.
+  Runs: `build/buf/dev/runs/tran200n_*`, `fin_*_200n`. Fix: none; on the
+  whole macro (200 ns ramp) vcmo settles by period 12 at ss_cold, and the
+  start-up reads 17 periods at tt and 23 at ss_cold with either buffer, the
+  slow part being vbcm (`build/buf/dev/st_*`, `stc_*`).
+- **The output impedance still peaks at 1.19-1.41 times the decoupling's
+  (first cut 1.23-1.33), at 5-7 MHz.** Cause: above the crossover the first
+  stage's poles (the pair's fT of about 5 MHz at L = 4, the degenerated
+  mirror) bring the loop's phase to -135 to -170 deg while |T| is -7 to
+  -15 dB. A 60-65 kohm zero resistor keeps the peak at the first cut's, but
+  the 1 us ramp's overshoot then grows (96-102 mV at ff_hot); a 0.5 pF
+  capacitor from vdd to bz mends that but lags vcmo 198 mV at ss_cold (vcmo
+  settled at 2.2 us). Runs: `build/buf/dev/runs/ac*_c3*`, `tran1u_c3*`,
+  `*_x16_*`. Fix: none in this cut.
+- **output_cm_hold still missed at ff_hot (-5.5 mV) once the lagging switch
+  was mended.** What is left is static: the CMFB holds the output common
+  mode at vcmo plus (ctrl - vbcm), and the bias block's load replica sets
+  vbcm about 5.5 mV off the ctrl that balances the folded branches there.
+  Attempt: a slow servo of vbcm, which sampled ctrl and vbcm late in each
+  hold, integrated their difference on a capacitor and steered a small sink
+  out of vbcm. In its last form start-up took 21 to 29 periods (vbcm still
+  creeping at period 29) and the common mode 80 ns into hold read 10.7 mV
+  at ss_hot and 17.0 mV at ff_hot. It was not kept; the row stays pending.
