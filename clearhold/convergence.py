@@ -31,8 +31,7 @@ COMMANDS = {
 # benches that run two simulations at once
 SEQUENTIAL = ("model",)
 
-# bench, worst corner, samples run (the worst among them), figures with the
-# largest difference that counts as converged
+# bench, worst corner, samples, figures and their converged bounds
 PAIRS = [
     ("sfdr", "ss_cold", 2, {"sfdr_dbc": 0.5}),
     ("sfdr_schematic", "tt", 0, {"sfdr_dbc": 0.5}),
@@ -44,6 +43,7 @@ PAIRS = [
     ("trim", "ff_cold", 10, {"offset_mv": 0.02, "step_mv": 0.02}),
     ("model", "tt", 0, {"sfdr_transistor_dbc": 1.0, "sfdr_gap_db": 0.3}),
 ]
+
 
 def tol(value):
     """A tolerance as 1e-4."""
@@ -159,7 +159,7 @@ def variant_config(bench, tag, reltol=None, klu=False, nominal=False, corner=Non
 
 # ---- runs ----
 
-ROW_STATE = re.compile(r"^row \S+, (met|missed|measured) ")
+ROW_STATE = re.compile(r"^row \S+, (met|missed|measured)\b")
 
 
 def start_sim(config, bench, corner, samples, out, jobs=JOBS):
@@ -176,7 +176,7 @@ def finish_sim(started, bench, corner, samples, out):
     rc = process.wait()
     log.close()
     print(f"convergence: {' '.join(argv)}: exit {rc}", flush=True)
-    # signoff sim exits 1 where a row is missed; any other row state is a failure
+    # a missed row exits 1 too
     rows = [l for l in open(log.name, errors="replace") if l.startswith("row ")]
     odd = [l.strip() for l in rows if not ROW_STATE.match(l)]
     if rc not in (0, 1) or odd or (rc == 1 and not rows):
@@ -312,7 +312,7 @@ def write_doc(lines):
             "",
             "| " + " | ".join(HEAD) + " |",
             "|" + "---|" * len(HEAD)] + lines
-    # the sections written by hand below the table stay
+    # hand-written sections kept
     path = os.path.join(ROOT, DOC)
     kept = ""
     if os.path.exists(path):

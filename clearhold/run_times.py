@@ -4,7 +4,7 @@ import glob
 import os
 import sys
 
-# (start, end) of each step of a run: the deck's ngspice, its post, a command
+# start and end files of a run's steps
 STEPS = (("run.log.cmd", "run.log"), ("post.log.cmd", "post.log"),
          ("command.log.cmd", "command.log"))
 

@@ -296,7 +296,7 @@ figures.
        the layout's wiring and lagged the output at the top of the swing at
        ss_cold (``doc/failures.md``, "Common mode in the hold"). They are now
        wsw = 10.
-     - ``sfdr`` at every corner, two samples, reltol 1e-4, with each side's
+     - ``sfdr`` at every corner, two samples, reltol 3e-5, with each side's
        HD2 and the common mode's p-p at the sampling instants (``p_hd2_dbc``,
        ``n_hd2_dbc``, ``cm_pp_mv``); ``bootsw`` rows ``bootsw_stress_small``,
        ``bootsw_charge_small_on`` and ``bootsw_charge_small_off`` at wsw_cm 1

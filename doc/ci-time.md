@@ -12,14 +12,15 @@ machine of 2) without easing a row or a sample.
   which every step of `make check` and signoff does.
 - `make signoff` prints each configuration's wall time and core time (the
   `times` of the subshell that runs that `signoff run`).
-- Per run, `python3 -m clearhold.run_times FOLDER/spec --runs` takes the time
-  from the modification times of the run folder's files: `run.sp` (or
-  `command.log.cmd` of a command bench) is written when the run starts, and
-  the last of `run.log`, `post.log` and `command.log` when it ends. Each run
-  is one ngspice on one thread, so this is its core time on a free core, and
-  more on a machine with more runs than cores. The model bench at tt runs its
-  transistor record beside its fits, two at once, so its core time is more
-  than its run time.
+- Per run, `python3 -m clearhold.run_times FOLDER/spec --runs` adds up the
+  run's steps from the modification times of its files: each step (the
+  deck's ngspice, its post, or a command bench) from its `.cmd` file, written
+  when it starts, to its log (`run.log`, `post.log`, `command.log`), last
+  written when it ends. A post that waits for a free core is not counted.
+  Each run is one ngspice on one thread, so this is its core time on a free
+  core, and more on a machine with more runs than cores. The model bench at
+  tt runs its transistor record beside its fits, two at once, so its core
+  time is more than its run time.
 
 ## Before
 
@@ -30,7 +31,7 @@ another, on this machine while two other workers ran their own simulations
 machine). Wall times: clear-hold 4,064 s, th_core 91 s, clkgen 44 s. The
 figures of this run are of the old circuit and the old tolerance; only its
 times are used here. Three of its ten sfdr posts failed on a missing `scipy`
-(see below); their ngspice runs had finished, so the times stand.
+(`doc/failures.md`); their ngspice runs had finished, so the times stand.
 
 The last CI run (CI run 2026-12-25, README) measured 189 core-minutes in all.
 
@@ -87,3 +88,103 @@ default solver).
 
 A first trial of the transistor record compared KLU with KLU (380 and 366 s,
 see `doc/failures.md`): two like runs side by side differ by about 4 %.
+
+## After: the CI run
+
+Run "CI run of 6eef801": `.ci/run` on a clean clone of commit 6eef801 with an
+empty HOME, on this machine while two other workers still ran simulations
+beside it (about two to four ngspice runs at a time, on top of CI's own).
+It exited 0 and printed `CI elapsed: 42 min 11 s` and `CI core time: 204 min
+34 s (204.6 core-minutes)`, over the 200 core-minute budget by 2 %. signoff's
+own core time was 11,662 s for clear-hold, 277 s for th_core and 145 s for
+clkgen; the rest is the build, the tests, apt and pip. The per-bench seconds
+below come from the run folders (`python3 -m clearhold.run_times`), by
+modification time, so they hold the waiting of a loaded machine and add up
+to more than the core time.
+
+| configuration | bench | runs | before (s) | after (s) |
+|---|---|---|---|---|
+| clear-hold | sfdr | 10 | 1,570 | 4,974 |
+| clear-hold | trim | 30 | 3,349 | 4,334 |
+| clear-hold | model | 5 | 2,925 | 1,951 |
+| clear-hold | cmloop | 5 | 989 | 1,286 |
+| clear-hold | bootsw | 15 (5 before) | 195 | 802 |
+| clear-hold | loop | 5 | 719 | 783 |
+| clear-hold | startup | 5 | 340 | 654 |
+| clear-hold | refs (new) | 5 | — | 422 |
+| clear-hold | sfdr_schematic | 1 | 130 | 406 |
+| clear-hold | settling | 5 | 303 | 373 |
+| clear-hold | clkgen | 5 | 214 | 360 |
+| clear-hold | logic | 1 | 239 | 324 |
+| clear-hold | dac | 20 | 51 | 88 |
+| clear-hold | power | 1 | 35 | 77 |
+| clear-hold | bias | 5 before, 1 after | 267 | 42 |
+| clear-hold | vcmobuf (new) | 5 | — | 6 |
+| clear-hold | ota_dc | 5 | 3 | 5 |
+| clear-hold | all | | 11,328 | 16,886 |
+| th_core | settling | 3 | 215 | 576 |
+| clkgen | clkgen | 3 | 124 | 359 |
+
+The CI run in this session's sfdr_schematic ran at reltol 3e-5; a later
+change of its tolerance to 3e-6 (below) is not in that commit. The machine's
+load makes these per-run figures uncertain by tens of percent; the core time
+that `.ci/run` prints is the figure that decides, and it must be measured
+again on a machine with nothing else running.
+
+## After: estimate, bench by bench
+
+Not measured: neither `signoff run` nor `.ci/run` was run after these
+changes. Each bench's time of the "before" run is scaled by the cost of its
+new tolerance and by its KLU trial above. The tolerance factors come from
+runs of this session on the same loaded machine: sfdr, 145 s a run at 1e-3
+in "before" against 284-288 s at 3e-5 with KLU (`make convergence` 22:23,
+`build/conv/sfdr_ss_cold_3e-5`); sfdr_schematic, 130 s against 443 s at 3e-6
+with KLU (`build/conv/sfdr_schematic_tt_3e-6`, 22:39); settling, 68 s at
+1e-3 against 88 s at 1e-4 side by side (`build/conv/try_settling_ss_cold_1e-3`
+and `_1e-4`, 19:54); startup and power, one decade taken as startup's
+measured 1e-4 to 1e-5 (105 and 182 s side by side, `build/conv/startup_ss_cold_1e-4`
+and `_1e-5`, 20:17), 1.7.
+
+| configuration | bench | before (s) | tolerance | KLU | after (s) |
+|---|---|---|---|---|---|
+| clear-hold | sfdr | 1,570 | 1e-3 to 3e-5 | in the measured 284-288 s | 3,093 |
+| clear-hold | trim | 3,349 | 1e-3 kept | x0.76 | 2,545 |
+| clear-hold | model | 2,925 | record 1e-5 and fits 1e-4 kept | tt x0.78, the others x0.80 | 2,320 |
+| clear-hold | cmloop | 989 | 1e-3 kept | x0.76 | 752 |
+| clear-hold | loop | 719 | 1e-3 kept | x0.80 | 575 |
+| clear-hold | startup | 340 | 1e-3 to 1e-4 (another designer), x1.7 | x0.77 | 445 |
+| clear-hold | sfdr_schematic | 130 | 1e-3 to 3e-6 | in the measured 443 s | 443 |
+| clear-hold | settling | 303 | 1e-3 to 1e-4, x1.29 | x0.85 | 332 |
+| clear-hold | refs (new, another designer) | — | 1e-4 | x0.78 | 281 (5 x 72 s) |
+| clear-hold | bias (changed by another designer) | 267 | not timed again | no | 267 |
+| clear-hold | logic | 239 | fits 1e-4 kept | x0.80 | 191 |
+| clear-hold | clkgen | 214 | 1e-3 | no (-7 %, kept out) | 214 |
+| clear-hold | bootsw | 195 | 1e-3 | no (-10 %, kept out) | 195 |
+| clear-hold | dac | 51 | 1e-3 | no (AC runs) | 51 |
+| clear-hold | power | 35 | 1e-3 to 1e-4 (another designer), x1.7 | x0.74 | 44 |
+| clear-hold | ota_dc, flow | 3 | — | no (AC runs) | 3 |
+| clear-hold | all | 11,328 | | | 11,750 (x1.04) |
+| th_core | settling | 215 | 1e-3 to 1e-4 | x0.85 | 236 |
+| clkgen | clkgen | 124 | 1e-3 | no | 124 |
+| faults | two logic runs, make flow, ota_dc | about 520 | | logic x0.80 | about 425 |
+| all of signoff | | about 12,190 | | | about 12,530 (x1.03) |
+
+KLU trials of clkgen (41 and 38 s) and bootsw (34 and 31 s) gave the same
+figures to every printed digit; their gains are within twice the spread of
+two like runs and were not taken.
+
+Applied to CI's measured 189 core-minutes (most of which are these runs),
+the estimate after is about 194 core-minutes, within the 200. Its
+uncertainty is that of the machine's load between the runs compared, about
+±10 % (175-214 core-minutes): the margin is thin, and `.ci/run` now prints
+the figure that decides. Without KLU the same tolerances would cost about
+245 core-minutes; sfdr at 1e-5 (421-429 s a run with KLU, `make convergence`
+20:57), the first converged decade, about 217.
+
+The order of the runs does not follow the `[[bench]]` entries: signoff
+starts a configuration's runs in the order of its `[[spec]]` rows, those of
+the locked limits file first (the "before" run started sfdr, settling, loop,
+ota_dc, trim, power and model in that order, while the bench entries list
+sfdr_schematic second and cmloop fifth). The bench entries were therefore
+left in their order; the locked rows already start sfdr first, and the
+model bench, the longest single run (tt), starts after the trim's thirty.

@@ -86,12 +86,15 @@ Every reading at the ends, at the last three codes and at the chosen code is
 read settled, which means two successive readings within 0.05 mV. An offset
 beyond the DAC's range is reported as out of range, never as trimmed. A
 garbled reading stops the procedure without a code. In the CI run, each part
-took 38 to 41 clock periods, the two temperature checks included.
+took 38 to 41 clock periods, the two temperature checks included (CI run
+of 2026-12-25).
 
 ## Characteristics
 
-Every figure below comes from one run, CI run 2026-12-25 (`.ci/run` on a
-clean clone, which runs `signoff run` on each configuration). "Extracted"
+Every figure below comes from one run, CI run of 6eef801 (`.ci/run` on a
+clean clone, which runs `signoff run` on each configuration), unless its
+line names another. The fitted model parameters and the plots are from the
+earlier CI run of 2026-12-25 and were not remade for this revision. "Extracted"
 means th_core (switches, capacitors, OTA and CMFB) as drawn and extracted, and the clock generator as routed and extracted, with
 the bias and trim DAC at transistor level. "Schematic" means the circuit's
 netlists at transistor level. "Model" means the real-number SystemVerilog
@@ -102,17 +105,17 @@ at the same corner.
 
 | row | limit | worst | corner | source |
 |---|---|---|---|---|
-| SFDR, 1.2 Vppd at 31/64 fs, two mismatch samples a corner | ≥ 62 dBc | 75.7 dBc | ss_cold | extracted |
-| SFDR, stretch | ≥ 70 dBc | 85.7 dBc | tt | schematic core |
-| settling error 80 ns after the hold edge, full-scale step | ≤ 0.5 mV | 0.073 mV | ff_hot | extracted |
-| loop phase margin | ≥ 60° | 82.8° | tt | extracted |
-| common-mode loop phase margin | ≥ 45° | 92.0° | ss_hot | extracted |
+| SFDR, 1.2 Vppd at 31/64 fs, two mismatch samples a corner, reltol 3e-5 | ≥ 62 dBc | 75.3 dBc | ss_cold | extracted |
+| SFDR, stretch (not converged at reltol 3e-5 near 100 dB) | ≥ 70 dBc | 103.6 dBc | tt | schematic core |
+| settling error 80 ns after the hold edge, full-scale step | ≤ 0.5 mV | 0.120 mV | ff_hot | extracted |
+| loop phase margin | ≥ 60° | 82.6° | tt | extracted |
+| common-mode loop phase margin | ≥ 45° | 92.7° | ss_hot | extracted |
 | OTA open-loop DC gain | ≥ 62 dB | 68.2 dB | ss_hot | schematic |
-| offset after trim, 10 mismatch samples at tt, ss_cold and ff_cold | ±0.8 mV | +0.365 mV | ff_cold | extracted |
-| trim step next to the chosen code | ≤ 1.2 mV | 0.788 mV | ff_cold | extracted |
-| power, 5 MS/s, full-scale input | ≤ 1.6 mW | 0.716 mW | tt | extracted |
-| start-up, differential and common mode | ≤ 20 periods | 17 periods | ss_cold | extracted |
-| model SFDR against the transistors | ≤ 3 dB | 0.012 dB | tt | model and extracted |
+| offset after trim, 10 mismatch samples at tt, ss_cold and ff_cold | ±0.8 mV | −0.258 mV | ff_cold | extracted |
+| trim step next to the chosen code | ≤ 1.2 mV | 0.793 mV | ff_cold | extracted |
+| power, 5 MS/s, full-scale input | ≤ 1.6 mW | 0.723 mW | tt | extracted |
+| start-up, differential and common mode | ≤ 20 periods | 7 periods | tt, ss_hot, ss_cold, ff_cold | extracted |
+| model SFDR against the transistors | ≤ 3 dB | 0.445 dB | tt | model and extracted |
 | SNDR over a 1024-point model record, stretch | ≥ 60 dB | 66.1 dB (estimate) | ff_hot | model, noise from `.noise` |
 | clock generator's self-checking bench | 0 failures | 0 | tt | RTL with the routed block's delays, Icarus |
 | reset test | 0 unknown outputs | 0 | tt | RTL, Icarus |
@@ -129,14 +132,19 @@ between −3.47 and +2.40 mV. With the code found at 27 C, the residual is
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| SFDR (dBc), two samples | 88.2, 89.0 | 76.2, 80.6 | 75.7, 76.1 | 80.9, 97.8 | 85.2, 88.1 |
-| settling error (mV) | 0.002 | 0.004 | 0.004 | 0.073 | 0.004 |
-| loop crossover (MHz) | 31.1 | 25.9 | 39.4 | 25.1 | 37.5 |
-| loop phase margin (°) | 82.8 | 85.3 | 84.2 | 85.1 | 83.7 |
-| common-mode loop crossover (MHz) | 8.2 | 7.5 | 8.2 | 6.8 | 8.6 |
-| common-mode loop phase margin (°) | 93.5 | 92.0 | 104.2 | 92.9 | 94.2 |
-| start-up (periods) | 9 | 10 | 17 | 8 | 9 |
-| output common mode 80 ns into hold (mV from vcmo) | 1.02 | 1.62 | 5.03 | 5.08 | 3.49 |
+| SFDR (dBc), two samples | 101.2, 102.5 | 81.2, 82.2 | 75.3, 76.4 | 93.5, 94.6 | 107.3, 108.6 |
+| common mode at the sampling instants, p-p (mV), two samples | 0.33, 0.49 | 0.88, 0.98 | 0.55, 0.67 | 0.56, 0.65 | 0.13, 0.12 |
+| each side's HD2 (dBc), worst side, two samples | −82.1, −76.6 | −63.0, −63.3 | −68.7, −64.6 | −92.3, −91.1 | −79.0, −89.7 |
+| settling error (mV) | 0.003 | 0.003 | 0.004 | 0.120 | 0.006 |
+| loop crossover (MHz) | 30.6 | 25.2 | 38.3 | 24.6 | 36.9 |
+| loop phase margin (°) | 82.6 | 84.5 | 83.6 | 84.6 | 83.4 |
+| common-mode loop crossover (MHz) | 8.0 | 7.3 | 7.6 | 6.7 | 8.4 |
+| common-mode loop phase margin (°) | 94.2 | 92.7 | 108.2 | 93.4 | 94.6 |
+| start-up (periods) | 7 | 7 | 7 | 6 | 7 |
+| output common mode 80 ns into hold (mV from vcmo) | −2.78 | −0.59 | +0.84 | −7.01 | −5.00 |
+| vcmo at the sampling instants, worst against vdd/2 (mV) | 2.23 | 2.20 | 1.91 | 2.26 | 2.24 |
+| vcmi at the sampling instants, worst against 0.22 vdd (mV) | 0.28 | 0.43 | 0.15 | 0.46 | 0.53 |
+| vcmo buffer's loop phase margin (°) | 73.0 | 71.1 | 72.9 | 71.1 | 71.9 |
 | model SNDR estimate (dB) | 67.8 | 66.5 | 68.5 | 66.1 | 68.8 |
 | clk falling to p2 rising (ns) | 3.63 | 4.47 | 4.74 | 2.63 | 2.49 |
 | gap, p1 falling to p2 rising (ns) | 2.13 | 2.59 | 2.78 | 1.55 | 1.45 |
@@ -151,9 +159,9 @@ is rerun at reltol = 1e-5.
 
 | figure | model | transistors |
 |---|---|---|
-| SFDR | 102.8 dBc | 102.8 dBc |
-| HD3 | −102.8 dBc | −102.8 dBc |
-| HD2 | −151.3 dBc | −124.6 dBc |
+| SFDR | 103.5 dBc | 103.0 dBc |
+| HD3 | −103.5 dBc | −103.0 dBc |
+| HD2 | −145.0 dBc | −129.5 dBc |
 
 | fitted parameter | tt |
 |---|---|
@@ -179,24 +187,28 @@ rows of `signoff/clear-hold.toml` in the same run.
 
 | row | limit | worst | corner | source |
 |---|---|---|---|---|
-| output common mode 80 ns into hold | ≤ 5 mV from vcmo | **5.08 mV, missed** | ff_hot (5.03 at ss_cold) | extracted |
-| OTA tail headroom in hold | ≥ 50 mV | 64.3 mV | ss_cold | schematic |
-| model SFDR, clocked by the RTL | ≥ 70 dBc | 102.8 dBc | tt | model |
+| output common mode 80 ns into hold | ≤ 5 mV from vcmo | **7.01 mV, missed** | ff_hot (5.00 at ff_cold) | extracted |
+| OTA tail headroom in hold | ≥ 50 mV | 64.1 mV | ss_cold | schematic |
+| model SFDR, clocked by the RTL | ≥ 70 dBc | 103.5 dBc | tt | model |
 | bootstrapped switch charge, turn-on and turn-off, wsw = 12 | ≤ 50 fC | 29.7 fC, 21.5 fC | ss_hot, ff_cold | schematic |
-| device stress above vdd, wsw = 12 and the CMFB's wsw = 1 | ≤ 0.1 V | 0.089 V, 0.086 V | ss_cold | schematic |
+| device stress above vdd, wsw = 12, and the CMFB's wsw = 1 and wsw = 10 | ≤ 0.1 V | 0.089 V, 0.086 V, 0.0996 V | ss_cold | schematic |
 | input switch on-resistance, and its spread over 0.6 to 1.2 V | ≤ 135 Ω, ≤ 15 Ω | 128.6 Ω, 12.2 Ω | ss_hot | schematic |
-| CMFB switch charge, turn-on and turn-off | ≤ 50 fC | 11.4 fC, 2.5 fC | ss_hot, ff_cold | schematic |
+| CMFB switch charge, turn-on and turn-off, wsw = 1 and wsw = 10 | ≤ 50 fC | 11.4 fC, 2.5 fC; 26.6 fC, 20.5 fC | ss_hot, ff_cold | schematic |
 | trim DAC step with mismatch, 5 samples at tt, ss_cold and ff_hot | ≤ 0.3 LSB | 0.177 LSB | ss_cold | schematic |
 | trim DAC monotonic | yes | yes | every corner | schematic |
-| kick on vcmi and vcmo at the sampling instant | ≤ 5 mV | 1.53 mV, 3.04 mV | ss_hot | schematic |
-| bias and references power | ≤ 0.2 mW | 0.182 mW | tt | schematic |
+| vcmi against 0.22 vdd and vcmo against vdd/2 at the sampling instants | ≤ 5 mV | 0.53 mV, 2.26 mV | ff_cold, ff_hot | whole macro, extracted |
+| vcmo buffer's loop phase margin | ≥ 60° | 71.1° | ff_hot | schematic |
+| bias and references power | ≤ 0.2 mW | 0.177 mW | tt | schematic |
 | clock delay, gap, lead and track-edge gap in the macro | ≤ 8 ns, 1–3 ns, 0.5–1.5 ns, ≥ 0.5 ns | 4.74, 1.45–2.78, 0.64–1.22, 0.88 ns | see above | extracted |
 
-The output common mode misses its budget by less than 0.1 mV at two corners
-of the extraction. The common-mode step that the switches' charge leaves at
-the hold edge has not quite decayed 80 ns in. The differential output, which
-the converter reads, is not affected. The row stays open in
-`signoff/pending`, with four attempts recorded in `doc/failures.md`.
+The output common mode misses its budget at the two fast corners of the
+extraction, by 2.0 mV at ff_hot and by 0.002 mV at ff_cold. It is still
+moving 80 ns into hold there, and 480 ns in it reads −2.7 and −1.3 mV, a
+static offset of the CMFB (ctrl against the bias block's vbcm replica). The
+differential output, which the converter reads, is not affected. The row
+stays open in `signoff/pending`, with its attempts recorded in
+`doc/failures.md`. The CMFB's output-side switches at wsw = 10 meet the
+stress row at ss_cold by 0.4 mV, on the schematic.
 
 The planted faults of the same run were all caught (see the README).
 
@@ -236,8 +248,10 @@ and −0.72 mV a step (−0.69 to −0.75 mV), in 87 clock periods (the same
 The core, `th_core`, is drawn in Magic by `layout/th_core.tcl` from the
 kit's device generators. The input pair is common-centroid with dummies, and
 the sampling capacitors are a common-centroid 2 × 4 array of cap_mim_m3_1
-units inside a ring of dummy units. It measures 373.3 µm × 190.8 µm
-(71,227 µm²).
+units inside a ring of dummy units. Its area is 78,953 µm² in the CI run of
+6eef801, grown from 71,227 µm² by the CMFB's output-side switches at wsw =
+10. The picture below is of the earlier revision, with those switches at
+wsw = 1; it was not remade.
 
 ![th_core layout](plots/th_core_layout.png)
 
@@ -249,4 +263,4 @@ cells, 3 tap cells and fillers.
 
 Both pass DRC (the kit's KLayout deck and Magic's full rules) and LVS
 against their schematics, `blocks/th_core.spice` and `blocks/clkgen.spice`,
-in CI run 2026-12-25.
+in CI run of 6eef801.

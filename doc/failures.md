@@ -513,3 +513,21 @@ Each failure met while designing clear-hold: its symptom, its cause and its fix.
   out of vbcm. In its last form start-up took 21 to 29 periods (vbcm still
   creeping at period 29) and the common mode 80 ns into hold read 10.7 mV
   at ss_hot and 17.0 mV at ff_hot. It was not kept; the row stays pending.
+- **Trials with one sample were refused** (`SIGNOFF ERROR: --samples 0, or
+  2 or more`). Fix: a KLU trial runs one nominal run a side, its rows
+  copied without samples; a tolerance trial with `--at` takes two samples.
+- **The model bench's KLU trial at ss_cold stopped on "row
+  model_sfdr_match, not measured".** Cause: `--corner ss_cold` puts the tt
+  row at ss_cold, where the bench makes no transistor record. Fix: a trial's
+  configuration keeps only the rows whose corners hold the trial's corner.
+- **The KLU trials of clkgen and bootsw stopped on "row clkgen_delay,
+  measured: 3.6296".** Cause: the script took a row line for a failure
+  unless "met", "missed" or "measured" was followed by a space. Fix: a word
+  boundary; the two trials' figures were read from their run folders.
+- **output_cm_hold got worse at the fast corners once the CMFB's output-side
+  switches were wsw = 10: -7.01 mV at ff_hot and -5.00 mV at ff_cold in the
+  CI run of 6eef801, against about -5.5 mV at ff_hot before (reltol 1e-4).**
+  At 480 ns into hold the common mode reads -2.66 and -1.29 mV, so about
+  4 mV is still settling at 80 ns. The larger switches draw 20 to 25 fC
+  from each output at the fast corners (the wsw = 1 switches drew about
+  10 fC). Not mended; the row stays pending.

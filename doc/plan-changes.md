@@ -13,3 +13,5 @@ its reason are given here.
 | `cmfb` | Cr charged in p1 and shared in p2 | two refresh capacitors a side, one charged while the other is shared, in each phase | The output common mode is held in track as well as in hold. The outputs are shorted together in track instead of being reset to `vcmo`: a reset to `vcmo` fed the OTA's common-mode current into the reference divider and dragged `vcmo` to 1.7 V after start-up. |
 | `bias` | `vcmi` = 0.28 vdd | `vcmi` = 0.22 vdd; the tail's replica has its drain one input-pair replica above `vcmi` | The tail keeps its headroom at ss_cold, and the replica copies the tail at the tail's own Vsd. |
 | `th_core` extraction | signoff's extraction | signoff's extraction with each transistor's fingers joined (`layout/merge.py`) | Magic writes every finger as a device; joined, the benches run faster on the same circuit. |
+| `bias` | `vcmo`, `vcmi` from one res_high_po divider | `vcmr` = vdd/2 from an unloaded divider, `vcmo` driven from it by a two-stage buffer (unity-gain follower, Miller compensated) with its own decoupling, and `vcmi` = 11/25 `vcmo` = 0.22 vdd from a divider on `vcmo` | The boost charge of the CMFB's switches, drawn from `vcmo` through the divider's Thevenin resistance, held `vcmo` 9 to 14 mV below vdd/2 in the running macro. The buffer holds it within about 2 mV. The buffer's loop is broken for its bench at a 0 V source inside the block (`VFB`), which must become a port pair when the block is drawn. |
+| `cmfb` | small switches alike | the output-side switches (XS3, XS7) at wsw = 10, the `vcmo`-side ones (XS1, XS5) at wsw = 1 | At wsw = 1 the layout's wiring on the boosted nodes took about a third of the boost, and the output-side switches lost threshold at the top of the swing at ss_cold. |
