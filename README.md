@@ -137,9 +137,11 @@ What is not met:
   The common mode is still moving at 80 ns there, and a static offset of
   the CMFB (ctrl against the bias block's vbcm replica) remains. It stays in
   `signoff/pending` with its attempts in `doc/failures.md`.
-- CI's core time, 204.6 core-minutes, is over the 200 core-minute budget by
-  2 %. It was measured with other simulations running on the machine, and
-  `doc/ci-time.md` gives each bench's time before and after.
+- CI's core time is at the 200 core-minute budget, not within it: 204.6
+  core-minutes in the run above and 200.7 in a second clean-clone run of
+  180d8b2 (34 min 22 s, the same figures in every row), both with other
+  simulations running on the machine. `doc/ci-time.md` gives each bench's
+  time before and after.
 - The model's noise estimate, 172 µV at tt, is over the architecture's
   budget of 150 µV. The SNDR estimate, at least 66.1 dB, still meets the
   stretch row of 60 dB.

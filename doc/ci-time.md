@@ -85,6 +85,9 @@ default solver).
 | startup | ss_cold, 1e-4 | 112 | 87 | -23 % | cycles 29 both | yes |
 | power | tt, 1e-4 | 60 | 45 | -26 % | power_mw 0.729114 and 0.729119 | yes |
 | model's staircase fits (`transfer.sp`) | ss_cold, 1e-4 | 249 | 200 | -20 % | every fitted parameter within 1e-8 (a3), model sfdr_dbc 75.1953 both | yes |
+| refs | ss_cold, 1e-4 | 72 | 56 | -22 % | kick_vcmo_mv 1.9112 and 1.9111, kick_vcmi_mv 0.1532 and 0.1518 | yes |
+| clkgen | tt, 1e-3 | 41 | 38 | -7 % | every printed figure the same | yes, after the CI run of 6eef801 |
+| bootsw | tt, 1e-3 | 34 | 31 | -10 % | every printed figure the same | yes, after the CI run of 6eef801 |
 
 A first trial of the transistor record compared KLU with KLU (380 and 366 s,
 see `doc/failures.md`): two like runs side by side differ by about 4 %.
@@ -131,19 +134,23 @@ load makes these per-run figures uncertain by tens of percent; the core time
 that `.ci/run` prints is the figure that decides, and it must be measured
 again on a machine with nothing else running.
 
+A second run, "CI run of 180d8b2" (docs and a script fix on top of 6eef801,
+the same figures in every row), with one other worker running two
+simulations beside part of it: 34 min 22 s and 200.7 core-minutes; signoff's
+core time 11,392 s for clear-hold, 283 s for th_core, 162 s for clkgen.
+
 ## After: estimate, bench by bench
 
-Not measured: neither `signoff run` nor `.ci/run` was run after these
-changes. Each bench's time of the "before" run is scaled by the cost of its
-new tolerance and by its KLU trial above. The tolerance factors come from
-runs of this session on the same loaded machine: sfdr, 145 s a run at 1e-3
-in "before" against 284-288 s at 3e-5 with KLU (`make convergence` 22:23,
-`build/conv/sfdr_ss_cold_3e-5`); sfdr_schematic, 130 s against 443 s at 3e-6
-with KLU (`build/conv/sfdr_schematic_tt_3e-6`, 22:39); settling, 68 s at
-1e-3 against 88 s at 1e-4 side by side (`build/conv/try_settling_ss_cold_1e-3`
-and `_1e-4`, 19:54); startup and power, one decade taken as startup's
-measured 1e-4 to 1e-5 (105 and 182 s side by side, `build/conv/startup_ss_cold_1e-4`
-and `_1e-5`, 20:17), 1.7.
+Made before the CI run of 6eef801, and kept beside it. Each bench's time of
+the "before" run is scaled by the cost of its new tolerance and by its KLU
+trial above. The tolerance factors come from runs of this session on the
+same loaded machine: sfdr, 145 s a run at 1e-3 in "before" against 284-288 s
+at 3e-5 with KLU (`make convergence` 22:23, `build/conv/sfdr_ss_cold_3e-5`);
+sfdr_schematic, 130 s against 249 s at 3e-5 with KLU (`make convergence`
+22:39); settling, 68 s at 1e-3 against 88 s at 1e-4 side by side
+(`python3 -m clearhold.convergence settling --at 1e-3`, 19:54); startup and
+power, one decade taken as startup's measured 1e-4 to 1e-5 (105 and 182 s
+side by side, `make convergence` 20:17), 1.7.
 
 | configuration | bench | before (s) | tolerance | KLU | after (s) |
 |---|---|---|---|---|---|
@@ -153,33 +160,35 @@ and `_1e-5`, 20:17), 1.7.
 | clear-hold | cmloop | 989 | 1e-3 kept | x0.76 | 752 |
 | clear-hold | loop | 719 | 1e-3 kept | x0.80 | 575 |
 | clear-hold | startup | 340 | 1e-3 to 1e-4 (another designer), x1.7 | x0.77 | 445 |
-| clear-hold | sfdr_schematic | 130 | 1e-3 to 3e-6 | in the measured 443 s | 443 |
+| clear-hold | sfdr_schematic | 130 | 1e-3 to 3e-5 | in the measured 249 s | 249 |
 | clear-hold | settling | 303 | 1e-3 to 1e-4, x1.29 | x0.85 | 332 |
 | clear-hold | refs (new, another designer) | — | 1e-4 | x0.78 | 281 (5 x 72 s) |
 | clear-hold | bias (changed by another designer) | 267 | not timed again | no | 267 |
 | clear-hold | logic | 239 | fits 1e-4 kept | x0.80 | 191 |
-| clear-hold | clkgen | 214 | 1e-3 | no (-7 %, kept out) | 214 |
-| clear-hold | bootsw | 195 | 1e-3 | no (-10 %, kept out) | 195 |
+| clear-hold | clkgen | 214 | 1e-3 | x0.93 | 199 |
+| clear-hold | bootsw | 195 | 1e-3 | x0.90 | 176 |
 | clear-hold | dac | 51 | 1e-3 | no (AC runs) | 51 |
 | clear-hold | power | 35 | 1e-3 to 1e-4 (another designer), x1.7 | x0.74 | 44 |
 | clear-hold | ota_dc, flow | 3 | — | no (AC runs) | 3 |
-| clear-hold | all | 11,328 | | | 11,750 (x1.04) |
+| clear-hold | all | 11,328 | | | 11,523 (x1.02) |
 | th_core | settling | 215 | 1e-3 to 1e-4 | x0.85 | 236 |
-| clkgen | clkgen | 124 | 1e-3 | no | 124 |
+| clkgen | clkgen | 124 | 1e-3 | x0.93 | 115 |
 | faults | two logic runs, make flow, ota_dc | about 520 | | logic x0.80 | about 425 |
-| all of signoff | | about 12,190 | | | about 12,530 (x1.03) |
+| all of signoff | | about 12,190 | | | about 12,300 (x1.01) |
 
-KLU trials of clkgen (41 and 38 s) and bootsw (34 and 31 s) gave the same
-figures to every printed digit; their gains are within twice the spread of
-two like runs and were not taken.
-
-Applied to CI's measured 189 core-minutes (most of which are these runs),
-the estimate after is about 194 core-minutes, within the 200. Its
-uncertainty is that of the machine's load between the runs compared, about
-±10 % (175-214 core-minutes): the margin is thin, and `.ci/run` now prints
-the figure that decides. Without KLU the same tolerances would cost about
-245 core-minutes; sfdr at 1e-5 (421-429 s a run with KLU, `make convergence`
-20:57), the first converged decade, about 217.
+Applied to CI's 189 core-minutes of 2026-12-25 this gives about 191
+core-minutes. The CI run of 6eef801 measured 204.6 instead, with other
+simulations beside it, two benches grown (bootsw from 5 runs to 15, a vcmo
+buffer bench added), and refs, clkgen and bootsw still without KLU. The
+KLU trials of clkgen and bootsw (`python3 -m clearhold.convergence --klu
+clkgen tt` and `bootsw tt`, the same figures to every printed digit) had
+first been left out as within twice the spread of two like runs. After that
+run KLU was put in all three decks: on that run's 422 s of refs and 1,521 s
+of clkgen and bootsw runs it takes about 220 s, about 4 core-minutes, so
+about 201 on that loaded machine, still at the limit. Without KLU the same
+tolerances would cost about 245 core-minutes
+by this estimate; sfdr at 1e-5 (421-429 s a run with KLU, `make
+convergence` 20:57), the first converged decade, about 217.
 
 The order of the runs does not follow the `[[bench]]` entries: signoff
 starts a configuration's runs in the order of its `[[spec]]` rows, those of
