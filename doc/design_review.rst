@@ -306,3 +306,9 @@ figures.
      - Left to the work on the modes; the architecture's modes section
        carries each fix.
      - later: the mode rows
+   * - Datasheet: trim start, start-up with a code, clock timing and device
+       stress taken from block benches
+     - medium
+     - The datasheet names each figure's source, and the trim starts 20
+       periods after power-up.
+     - none, words only

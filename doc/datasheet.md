@@ -37,8 +37,8 @@ While `clk` is high, the input switches connect `vinp` and `vinn` to the
 sampling capacitors, whose other plates sit at `vcmi` (0.22 vdd), and the two
 outputs are shorted together. The clock generator's early phase `p1e` opens
 the `vcmi` switches first, and that instant is the sampling instant. The
-input switches open 0.5 to 1.5 ns later, so their charge does not reach the
-sampled value. After a gap of 1 to 3 ns, the hold phase `p2` flips each
+input switches open shortly after, so their charge does not reach the
+sampled value. After a short gap, the hold phase `p2` flips each
 capacitor around the OTA, from its input to its output. The held
 differential output then equals the sampled differential input, plus the
 OTA's offset over the feedback factor, less a gain error of about
@@ -50,7 +50,9 @@ corner.
 
 The output common mode is held at vdd/2 by the CMFB in both phases. At
 power-up the bias and the boost capacitors start empty. The outputs are
-valid after at most 20 clock periods (see the table).
+valid after at most 20 clock periods (see the table, at trim code 0). With a
+nonzero code, the output keeps its untrimmed offset for longer than 7
+periods, until the trim DAC's bias is up.
 
 ### Timing
 
@@ -58,12 +60,17 @@ valid after at most 20 clock periods (see the table).
 |---|---|
 | clock frequency | 5 MHz |
 | clock edges at the pin | 1 ns, through 50 Ω |
-| sampling instant | fall of `p1e`, 0.52 ns after `clk` falls at the pin (tt) |
+| sampling instant | fall of `p1e`, 0.52 ns after `clk` falls at the pin (tt, clock generator alone) |
 | `clk` falling to `p2` rising | at most 8 ns |
 | gap, `p1` falling to `p2` rising | 1 to 3 ns |
 | lead of `p1e` over `p1` | 0.5 to 1.5 ns |
 | gap at the track edge, `p2` falling to `p1e` rising | at least 0.5 ns |
 | read instant for the converter | 80 ns after `clk` falls at the pin |
+
+The gap, the lead and the gap at the track edge are of the clock generator
+alone, into 100 fF on `p1` and `p2`, 60 fF on `p1b` and `p2b` and 40 fF on
+`p1e`. In the macro the phases come later, and the gap exceeds 3 ns at
+ss_hot and ss_cold.
 
 ### Offset trim
 
@@ -74,13 +81,16 @@ sign, which is the untrimmed state. One step moves the output offset by about 0.
 The tester runs the procedure in `clearhold/trim.py` once, at 27 C and
 1.8 V:
 
-1. Short both inputs to the common mode, vdd/2.
-2. Read the held differential output at code 0 (the untrimmed offset) and at
+1. Start the procedure no sooner than 20 clock periods after power-up.
+   Until the trim DAC's bias is up, a code does not move the output, and the
+   procedure reports a good part as out of range.
+2. Short both inputs to the common mode, vdd/2.
+3. Read the held differential output at code 0 (the untrimmed offset) and at
    both ends of the range.
-3. Bisect on the sign of the reading between the ends.
-4. Read the final code and its two neighbours, and keep the one with the
+4. Bisect on the sign of the reading between the ends.
+5. Read the final code and its two neighbours, and keep the one with the
    smallest offset.
-5. Store the 5-bit code. The system drives `t4` … `t0` with it from then on.
+6. Store the 5-bit code. The system drives `t4` … `t0` with it from then on.
 
 Every reading at the ends, at the last three codes and at the chosen code is
 read settled, which means two successive readings within 0.05 mV. An offset
@@ -114,7 +124,7 @@ at the same corner.
 | offset after trim, 10 mismatch samples at tt, ss_cold and ff_cold | ±0.8 mV | −0.258 mV | ff_cold | extracted |
 | trim step next to the chosen code | ≤ 1.2 mV | 0.793 mV | ff_cold | extracted |
 | power, 5 MS/s, full-scale input | ≤ 1.6 mW | 0.723 mW | tt | extracted |
-| start-up, differential and common mode | ≤ 20 periods | 7 periods | tt, ss_hot, ss_cold, ff_cold | extracted |
+| start-up at trim code 0, differential and common mode | ≤ 20 periods | 7 periods | tt, ss_hot, ss_cold, ff_cold | extracted |
 | model SFDR against the transistors | ≤ 3 dB | 0.445 dB | tt | model and extracted |
 | SNDR over a 1024-point model record, stretch | ≥ 60 dB | 66.1 dB (estimate) | ff_hot | model, noise from `.noise` |
 | clock generator's self-checking bench | 0 failures | 0 | tt | RTL with the routed block's delays, Icarus |
@@ -140,12 +150,18 @@ between −3.47 and +2.40 mV. With the code found at 27 C, the residual is
 | loop phase margin (°) | 82.6 | 84.5 | 83.6 | 84.6 | 83.4 |
 | common-mode loop crossover (MHz) | 8.0 | 7.3 | 7.6 | 6.7 | 8.4 |
 | common-mode loop phase margin (°) | 94.2 | 92.7 | 108.2 | 93.4 | 94.6 |
-| start-up (periods) | 7 | 7 | 7 | 6 | 7 |
+| start-up at trim code 0 (periods) | 7 | 7 | 7 | 6 | 7 |
 | output common mode 80 ns into hold (mV from vcmo) | −2.78 | −0.59 | +0.84 | −7.01 | −5.00 |
 | vcmo at the sampling instants, worst against vdd/2 (mV) | 2.23 | 2.20 | 1.91 | 2.26 | 2.24 |
 | vcmi at the sampling instants, worst against 0.22 vdd (mV) | 0.28 | 0.43 | 0.15 | 0.46 | 0.53 |
 | vcmo buffer's loop phase margin (°) | 73.0 | 71.1 | 72.9 | 71.1 | 71.9 |
 | model SNDR estimate (dB) | 67.8 | 66.5 | 68.5 | 66.1 | 68.8 |
+
+The clock figures below are of the clock generator alone, into the loads
+given under "Timing". In the macro the phases come later.
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
 | clk falling to p2 rising (ns) | 3.63 | 4.47 | 4.74 | 2.63 | 2.49 |
 | gap, p1 falling to p2 rising (ns) | 2.13 | 2.59 | 2.78 | 1.55 | 1.45 |
 | lead of p1e over p1 (ns) | 0.98 | 1.22 | 1.16 | 0.71 | 0.64 |
@@ -199,7 +215,7 @@ rows of `signoff/clear-hold.toml` in the same run.
 | vcmi against 0.22 vdd and vcmo against vdd/2 at the sampling instants | ≤ 5 mV | 0.53 mV, 2.26 mV | ff_cold, ff_hot | whole macro, extracted |
 | vcmo buffer's loop phase margin | ≥ 60° | 71.1° | ff_hot | schematic |
 | bias and references power | ≤ 0.2 mW | 0.177 mW | tt | schematic |
-| clock delay, gap, lead and track-edge gap in the macro | ≤ 8 ns, 1–3 ns, 0.5–1.5 ns, ≥ 0.5 ns | 4.74, 1.45–2.78, 0.64–1.22, 0.88 ns | see above | extracted |
+| clock delay, gap, lead and track-edge gap | ≤ 8 ns, 1–3 ns, 0.5–1.5 ns, ≥ 0.5 ns | 4.74, 1.45–2.78, 0.64–1.22, 0.88 ns | see above | clock generator alone, 100 fF a phase |
 
 The output common mode misses its budget at the two fast corners of the
 extraction, by 2.0 mV at ff_hot and by 0.002 mV at ff_cold. It is still
@@ -208,7 +224,10 @@ static offset of the CMFB (ctrl against the bias block's vbcm replica). The
 differential output, which the converter reads, is not affected. The row
 stays open in `signoff/pending`, with its attempts recorded in
 `doc/failures.md`. The CMFB's output-side switches at wsw = 10 meet the
-stress row at ss_cold by 0.4 mV, on the schematic.
+stress row at ss_cold by 0.4 mV, on the schematic. These stress figures are
+of each switch alone, with ph and phb switching together. In the macro, where
+`p1b` rises after `p1` falls, the input switches' devices exceed vdd + 0.1 V
+at each turn-off.
 
 The planted faults of the same run were all caught (see the README).
 
