@@ -137,11 +137,12 @@ What is not met:
   The common mode is still moving at 80 ns there, and a static offset of
   the CMFB (ctrl against the bias block's vbcm replica) remains. It stays in
   `signoff/pending` with its attempts in `doc/failures.md`.
-- CI's core time is at the 200 core-minute budget, not within it: 204.6
-  core-minutes in the run above and 200.7 in a second clean-clone run of
-  180d8b2 (34 min 22 s, the same figures in every row), both with other
-  simulations running on the machine. `doc/ci-time.md` gives each bench's
-  time before and after.
+- CI's core time is over the 200 core-minute budget. A clean-clone run of
+  78747df (documents only on top of the run above, the same figures in
+  every row), with nothing else running on the machine, took 45 min 49 s
+  and 300.9 core-minutes. The run above measured 204.6 and a second run of
+  180d8b2 200.7, both beside other simulations. `doc/ci-time.md` gives each
+  bench's time.
 - The model's noise estimate, 172 µV at tt, is over the architecture's
   budget of 150 µV. The SNDR estimate, at least 66.1 dB, still meets the
   stretch row of 60 dB.

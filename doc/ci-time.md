@@ -139,6 +139,38 @@ the same figures in every row), with one other worker running two
 simulations beside part of it: 34 min 22 s and 200.7 core-minutes; signoff's
 core time 11,392 s for clear-hold, 283 s for th_core, 162 s for clkgen.
 
+A third run, "CI run of 78747df" (changes to the datasheet and the review
+table on top of 180d8b2, the same figures in every row), on this machine
+with nothing else running: it exited 0 and printed `CI elapsed: 45 min 49 s`
+and `CI core time: 300 min 53 s (300.9 core-minutes)`, half as much again as
+the budget. signoff's core time was 17,242 s for clear-hold (2,576 s wall),
+447 s for th_core and 167 s for clkgen. Its per-bench seconds
+(`python3 -m clearhold.run_times build/signoff/clear-hold/spec`) add up to
+17,140 s, within 2 % of the run of 6eef801 above, while signoff's core time
+of clear-hold grew from 11,662 to 17,242 s. The cause of that difference was
+not found.
+
+| bench | runs | seconds, all runs | longest run (s) |
+|---|---|---|---|
+| sfdr | 10 | 4,745 | 538 |
+| trim | 30 | 3,403 | 141 |
+| model | 5 | 2,251 | 704 |
+| cmloop | 5 | 1,802 | 416 |
+| loop | 5 | 847 | 195 |
+| startup | 5 | 807 | 192 |
+| refs | 5 | 805 | 181 |
+| bootsw | 15 | 672 | 50 |
+| settling | 5 | 537 | 124 |
+| sfdr_schematic | 1 | 476 | 476 |
+| logic | 1 | 344 | 344 |
+| clkgen | 5 | 261 | 58 |
+| dac | 20 | 74 | 8 |
+| power | 1 | 73 | 73 |
+| bias | 1 | 34 | 34 |
+| vcmobuf | 5 | 5 | 1 |
+| ota_dc | 5 | 4 | 1 |
+| all | 125 | 17,140 | |
+
 ## After: estimate, bench by bench
 
 Made before the CI run of 6eef801, and kept beside it. Each bench's time of
