@@ -138,11 +138,11 @@ What is not met:
   the CMFB (ctrl against the bias block's vbcm replica) remains. It stays in
   `signoff/pending` with its attempts in `doc/failures.md`.
 - CI's core time is over the 200 core-minute budget. A clean-clone run of
-  78747df (documents only on top of the run above, the same figures in
-  every row), with nothing else running on the machine, took 45 min 49 s
-  and 300.9 core-minutes. The run above measured 204.6 and a second run of
-  180d8b2 200.7, both beside other simulations. `doc/ci-time.md` gives each
-  bench's time.
+  78747df (documents, a pending reason and one script fix since the run
+  above, the same figures in every row), with nothing else running on the
+  machine, took 45 min 49 s and 300.9 core-minutes. The run above measured
+  204.6 and a second run of 180d8b2 200.7, both beside other simulations.
+  `doc/ci-time.md` gives each bench's time.
 - The model's noise estimate, 172 µV at tt, is over the architecture's
   budget of 150 µV. The SNDR estimate, at least 66.1 dB, still meets the
   stretch row of 60 dB.

@@ -139,12 +139,12 @@ the same figures in every row), with one other worker running two
 simulations beside part of it: 34 min 22 s and 200.7 core-minutes; signoff's
 core time 11,392 s for clear-hold, 283 s for th_core, 162 s for clkgen.
 
-A third run, "CI run of 78747df" (changes to the datasheet and the review
-table on top of 180d8b2, the same figures in every row), on this machine
-with nothing else running: it exited 0 and printed `CI elapsed: 45 min 49 s`
-and `CI core time: 300 min 53 s (300.9 core-minutes)`, half as much again as
-the budget. signoff's core time was 17,242 s for clear-hold (2,576 s wall),
-447 s for th_core and 167 s for clkgen. Its per-bench seconds
+A third run, "CI run of 78747df" (documents only on top of 180d8b2, the
+same figures in every row), on this machine with nothing else running: it
+exited 0 and printed `CI elapsed: 45 min 49 s` and `CI core time: 300 min
+53 s (300.9 core-minutes)`, half as much again as the budget. signoff's
+core time was 17,242 s for clear-hold (2,576 s wall), 447 s for th_core and
+167 s for clkgen. Its per-bench seconds
 (`python3 -m clearhold.run_times build/signoff/clear-hold/spec`) add up to
 17,140 s, within 2 % of the run of 6eef801 above, while signoff's core time
 of clear-hold grew from 11,662 to 17,242 s. The cause of that difference was
